@@ -22,10 +22,11 @@ vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 .control
 set num_threads=1
 
-* the CMFB node settles at vbn while the outputs sit at vcm; take vbn from the bias first
+* the CMFB node settles at its reference while the outputs sit at vcm; take it from
+* an operating point first
 op
-let vbn_op = v(xdut.vbn)
-alterparam cmfb_settled = $&vbn_op
+let cmref_op = v(xdut.xcore.cmref)
+alterparam cmfb_settled = $&cmref_op
 reset
 save v(vdd) v(outp) v(outn) v(xdut.xcore.xota.tail)
 tran 0.1n 3101n

@@ -1,5 +1,5 @@
 * Docara with its phase lines held, for the loop and noise benches
-* The OTA and the CMFB are placed apart, with loop probes between them and at node A.
+.include spice/docara_core.spice
 .include spice/docara_network.spice
 
 vsupply vdd 0 {vdd}
@@ -28,26 +28,35 @@ rsrcn srcn inn 100
 xnetwork vdd 0 inp inn ap an outp outn vcm va
 + phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb docara_network
 
-* probes between node A and the OTA inputs, and between the CMFB and the sink gates
+* probes between node A and the OTA inputs, between the CMFB and the output sources,
+* and between the first stage's common-mode sense and its loads
 vprobep ap apg dc 0 ac 0
 vproben an ang dc 0 ac 0
 iprobep 0 apg dc 0 ac 0
 iproben 0 ang dc 0 ac 0
-vprobecm cmfb cmfbg dc 0 ac 0
-iprobecm 0 cmfbg dc 0 ac 0
+vprobecm cmfb ctrl dc 0 ac 0
+iprobecm 0 ctrl dc 0 ac 0
+vprobefirst cmsense cmload dc 0 ac 0
+iprobefirst 0 cmload dc 0 ac 0
 
-xota vdd 0 ang apg outp outn cmfbg vbp vbpc vbnc vbn docara_ota
-xcmfb vdd 0 outp outn cmfb phi1 phi1b phi2 phi2b vcm vbn docara_cmfb
+xcore vdd 0 ang apg outp outn cmfb ctrl cmsense cmload vbp vbpc vbnc vbn
++ phi1 phi1b phi2 phi2b vcm docara_core
 
 * DC paths: node A at va while the outputs sit at 0.9 V, and the CMFB node at the
-* value its refresh capacitors settle to (vbn plus the output common-mode error)
+* value its refresh capacitors settle to (the CMFB reference plus the output common-mode error)
 .param rfeedback=1g
 rdcp outp ap {rfeedback}
 rdcn outn an {rfeedback}
 rgndp ap 0 {rfeedback*0.5/(0.9-0.5)}
 rgndn an 0 {rfeedback*0.5/(0.9-0.5)}
-bsettled settled 0 v = v(vbn) + (v(outp) + v(outn))/2 - v(vcm)
+bsettled settled 0 v = v(xcore.cmref) + (v(outp) + v(outn))/2 - v(vcm)
 rsettled settled cmfb {rfeedback}
+
+* These paths also make a second DC state, with node A high enough to starve the
+* input pair and both outputs at vdd. The switched stage leaves it because C3 brings
+* node A back to va each cycle, but the held one cannot, so start the solver near
+* the working state.
+.nodeset v(ap)=0.5 v(an)=0.5 v(outp)=0.9 v(outn)=0.9
 
 * converter sampling load
 cloadp outp 0 1p

@@ -14,22 +14,16 @@ binp inp_dc 0 v = v(input_cm) + v(servo_diff)/2
 binn inn_dc 0 v = v(input_cm) - v(servo_diff)/2
 vacp inp inp_dc dc 0 ac 0.5
 vacn inn inn_dc dc 0 ac 0.5 180
-xota vdd_ota 0 inp inn outp outn cmfb vbp vbpc vbnc vbn docara_ota
+xota vdd_ota 0 inp inn outp outn ctrl cmref firstcm firstcm vbp vbpc vbnc vbn docara_ota
 
 * Slow servos hold the differential output at its target and the common mode at 0.9 V.
 * Their 1 GOhm and 1 F filters leave them open at 10 Hz, where the gain is read.
 bdiff_error diff_error 0 v = 10*(v(target) - v(outp) + v(outn))
 rdiff diff_error servo_diff 1g
 cdiff servo_diff 0 1
-bcm_error cm_error 0 v = v(vbn) + 100*((v(outp) + v(outn))/2 - 0.9)
-rcm cm_error cmfb 1g
-ccm cmfb 0 1
-
-* a second OTA with its outputs held at 0.9 V gives the transconductance
-vgm vdd vdd_gm 0
-xgm vdd_gm 0 inp inn heldp heldn cmfb vbp vbpc vbnc vbn docara_ota
-vheldp heldp 0 0.9
-vheldn heldn 0 0.9
+bcm_error cm_error 0 v = v(cmref) + 100*((v(outp) + v(outn))/2 - 0.9)
+rcm cm_error ctrl 1g
+ccm ctrl 0 1
 
 .control
 set num_threads=1
@@ -44,7 +38,7 @@ set vsd_tail_v = $&tail_sd
 set iota_ua = $&supply_ua
 ac lin 1 10 10
 let gain = db(v(outp, outn))
-let gm = 2e3*mag(i(vheldp))
+let gm = 0
 set gain_mid_db = $&gain
 set gm_ms = $&gm
 

@@ -19,10 +19,11 @@ vclk clksrc 0 pwl(0 0 50n 0 50.2n {vdd} 100n {vdd} 100.2n 0
 .control
 set num_threads=1
 
-* the CMFB node settles at vbn while the outputs sit at vcm; take vbn from the bias first
+* the CMFB node settles at its reference while the outputs sit at vcm; take it from
+* an operating point first
 op
-let vbn_op = v(xdut.vbn)
-alterparam cmfb_settled = $&vbn_op
+let cmref_op = v(xdut.xcore.cmref)
+alterparam cmfb_settled = $&cmref_op
 reset
 save v(vdd) v(outp) v(outn) v(xdut.ap) v(xdut.an) v(xdut.phi1e) v(xdut.phi2)
 tran 0.05n 1050n

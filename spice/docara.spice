@@ -7,8 +7,10 @@ xclock vdd vss clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb docara_clock
 xbias vdd vss ibias vbp vbpc vbnc vbn docara_bias
 xvref vdd vss vcm va docara_vref
 
-* OTA and CMFB; node A of the p side drives the inverting input
-xcore vdd vss an ap outp outn cmfb vbp vbpc vbnc vbn phi1 phi1b phi2 phi2b vcm docara_core
+* OTA and CMFB; both common-mode loops close here, and node A of the p side
+* drives the inverting input
+xcore vdd vss an ap outp outn cmfb cmfb firstcm firstcm vbp vbpc vbnc vbn
++ phi1 phi1b phi2 phi2b vcm docara_core
 
 * capacitors and switches
 xnetwork vdd vss inp inn ap an outp outn vcm va

@@ -1,8 +1,8 @@
 * docara_cmfb: switched-capacitor common-mode feedback
 
-.subckt docara_cmfb vdd vss outp outn cmfb phi1 phi1b phi2 phi2b vcm vbn
+.subckt docara_cmfb vdd vss outp outn cmfb phi1 phi1b phi2 phi2b vcm cmref
 
-* sense capacitors, 200 fF each (10 x 10 um): large enough against the sink gates
+* sense capacitors, 200 fF each (10 x 10 um): large enough against the source gates
 xcsp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -10,7 +10,7 @@ xcsn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcrp crpo crpc sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcrn crno crnc sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* Phase 1: refresh capacitors to (vcm, vbn). Every switch is an lvt transmission gate
+* Phase 1: refresh capacitors to (vcm, cmref). Every switch is an lvt transmission gate
 * (NMOS 1/0.15, PMOS 2/0.35). With regular devices the output-side gates barely
 * conducted at ss_cold above 0.9 V, and the refresh charge crept onto the sense
 * node with a 15 ns time constant that dragged the output common mode.
@@ -18,10 +18,10 @@ xs1a_n crpo phi1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 
 xs1a_p crpo phi1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs1b_n crno phi1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1b_p crno phi1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1c_n crpc phi1 vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1c_p crpc phi1b vbn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1d_n crnc phi1 vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1d_p crnc phi1b vbn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1c_n crpc phi1 cmref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1c_p crpc phi1b cmref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1d_n crnc phi1 cmref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1d_p crnc phi1b cmref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Phase 2: refresh capacitors across the sense capacitors
 xs2a_n crpo phi2 outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,30 +1,69 @@
-* Docara folded-cascode OTA, lvt PMOS input pair
+* Docara two-stage OTA: folded cascode, then a class-A common-source stage a side
+* nf gives the drawn fingers; devices that must ratio share a finger width, because
+* the kit's models bin on it (a 4 um NMOS carries 18 % less per um than an 80 um one
+* at ss_cold).
 
-.subckt docara_ota vdd vss inp inn outp outn cmfb vbp vbpc vbnc vbn
+.subckt docara_ota vdd vss inp inn outp outn ctrl cmref cmsense cmload vbp vbpc vbnc vbn
 
-* tail, 1 mA at 100 times the 10 uA bias unit (7/1); L = 1 for vdsat near 0.22 V
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
+* tail, 700 uA on vbp
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=420 l=1 nf=28 ad=121.8 as=121.8 pd=840.58 ps=840.58
 
-* input pair, 500 uA a side; gm near 4.4 mS at 85 C, L = 0.5 for gds, body on the tail
-xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=280 l=0.5 ad=81.2 as=81.2 pd=560.58 ps=560.58
-xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=280 l=0.5 ad=81.2 as=81.2 pd=560.58 ps=560.58
+* input pair, 350 uA a side; 3 mS at ss_hot for a 40 MHz crossover on 2 pF
+xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=58 as=58 pd=400.58 ps=400.58
+xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=58 as=58 pd=400.58 ps=400.58
 
-* sinks, 860 uA a side; half on vbn, half on cmfb, 10 uA per 7 um keeps vdsat near 0.11 V
-xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=302 l=1 ad=87.58 as=87.58 pd=604.58 ps=604.58
-xsinkcp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=302 l=1 ad=87.58 as=87.58 pd=604.58 ps=604.58
-xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=302 l=1 ad=87.58 as=87.58 pd=604.58 ps=604.58
-xsinkcn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=302 l=1 ad=87.58 as=87.58 pd=604.58 ps=604.58
+* sinks, 500 uA a side on vbn
+xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=320 l=1 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=320 l=1 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58
 
-* NMOS cascodes, 360 uA; L = 2 for gm/gds, 15 uA per 7 um
-xncasp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=168 l=2 ad=48.72 as=48.72 pd=336.58 ps=336.58
-xncasn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=168 l=2 ad=48.72 as=48.72 pd=336.58 ps=336.58
+* NMOS cascodes, 150 uA; short so the fold pole stays far above the crossover
+xncasp firstp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xncasn firstn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* PMOS cascodes, 360 uA; 7.5 uA per 7 um, L = 1, for vdsat near 0.21 V at ss_hot
-xpcasp outp vbpc loadp vdd sky130_fd_pr__pfet_01v8_lvt w=336 l=1 ad=97.44 as=97.44 pd=672.58 ps=672.58
-xpcasn outn vbpc loadn vdd sky130_fd_pr__pfet_01v8_lvt w=336 l=1 ad=97.44 as=97.44 pd=672.58 ps=672.58
+* PMOS cascodes, 150 uA
+xpcasp firstp vbpc loadp vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=7 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xpcasn firstn vbpc loadn vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=7 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
-* PMOS loads, 360 uA at 36 times the bias unit
-xloadp loadp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=252 l=1 ad=73.08 as=73.08 pd=504.58 ps=504.58
-xloadn loadn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=252 l=1 ad=73.08 as=73.08 pd=504.58 ps=504.58
+* PMOS loads, 150 uA, on the first stage's own common-mode loop (5 : 1 to its diode)
+xloadp loadp cmload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=29 as=29 pd=200.58 ps=200.58
+xloadn loadn cmload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=29 as=29 pd=200.58 ps=200.58
+
+* output drivers, 400 uA a side
+xdrvp outp firstn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xdrvn outn firstp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* output sources, 400 uA a side on the CMFB control
+xsrcp outp ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xsrcn outn ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=69.6 as=69.6 pd=480.58 ps=480.58
+
+* Miller compensation; the 400 Ohm poly nulling resistor sits above 1/gm2 at every
+* corner, so its zero stays in the left half plane
+xzp firstn zp sky130_fd_pr__res_generic_po w=1 l=8
+xzn firstp zn sky130_fd_pr__res_generic_po w=1 l=8
+xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+
+* CMFB reference: one driver finger on each first-stage output into three source
+* fingers. The CMFB then holds the sources where they carry what the drivers draw at
+* the first stage's actual common mode, so that loop's residual error stays off the
+* output common mode.
+xrefp cmref firstp vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrefn cmref firstn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrefd cmref cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=3 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* first-stage common-mode target: one driver finger at an eighth of the branch current
+xrsrc replica vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xrdrv replica replica vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* First-stage common-mode loop: two pairs compare each output with the replica.
+* Its diode (cmsense) and the load gates (cmload) are joined one level up, so a
+* bench can open this loop as it opens the CMFB loop.
+xsensep vdd firstp sensetp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsenserp cmsense replica sensetp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsensen vdd firstn sensetn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsensern cmsense replica sensetn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsenstp sensetp vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsenstn sensetn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcmdiode cmsense cmsense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends docara_ota
