@@ -1,4 +1,4 @@
-Docara OTA: DC gain across the output swing, offset shift with input common mode, headroom
+Docara OTA: DC gain across the output swing, crossover, offset shift with input common mode, headroom
 .include spice/docara_bias.spice
 .include spice/docara_ota.spice
 
@@ -25,6 +25,10 @@ bcm_error cm_error 0 v = v(cmref) + 100*((v(outp) + v(outn))/2 - 0.9)
 rcm cm_error ctrl 1g
 ccm ctrl 0 1
 
+* the stage's evaluation load on each output, for the crossover
+cloadp outp 0 2.4p
+cloadn outn 0 2.4p
+
 .control
 set num_threads=1
 
@@ -36,11 +40,14 @@ let tail_sd = v(vdd) - v(xota.tail)
 let supply_ua = 1e6*i(vota)
 set vsd_tail_v = $&tail_sd
 set iota_ua = $&supply_ua
-ac lin 1 10 10
+ac dec 20 10 10g
 let gain = db(v(outp, outn))
-let gm = 0
-set gain_mid_db = $&gain
-set gm_ms = $&gm
+let gain_low = gain[0]
+set gain_mid_db = $&gain_low
+let gain_mag = mag(v(outp, outn))
+meas ac f_unity when gain_mag=1 fall=1
+let crossover = f_unity/1e6
+set ugf_mhz = $&crossover
 
 * input offset at 0.45 V and 0.55 V input common mode
 alter vinput_cm dc=0.55
@@ -81,7 +88,7 @@ if all_ok
   echo "gain_neg_db = $gain_neg_db"
   echo "gain_mid_db = $gain_mid_db"
   echo "dvos_cm_uv = $&dvos_cm_uv"
-  echo "gm_ms = $gm_ms"
+  echo "ugf_mhz = $ugf_mhz"
   echo "vsd_tail_v = $vsd_tail_v"
   echo "iota_ua = $iota_ua"
 else

@@ -217,6 +217,12 @@ def test_loop_known_margins(tmp_path):
     pole2 = 1 / (2 * math.pi * 1e3 * 10.61033e-12)
     margin, crossover = phase_margin(50, pole1, pole2, 20 / 25)
     assert figures["pm_cm_deg"] == pytest.approx(margin, abs=0.3)
+    assert figures["ugf_cm_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+    pole1 = 1 / (2 * math.pi * 1e5 * 3.97887e-12)
+    pole2 = 1 / (2 * math.pi * 1e3 * 5.30516e-12)
+    margin, crossover = phase_margin(20, pole1, pole2, 2 * 0.5)
+    assert figures["pm_first_deg"] == pytest.approx(margin, abs=0.3)
+    assert figures["ugf_first_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
 
 
 def test_loop_margin_order(tmp_path):
@@ -231,7 +237,7 @@ def test_loop_margin_order(tmp_path):
 
 def test_loop_silent_when_node_a_is_off(tmp_path):
     figures = run_loop(tmp_path, [".param nodea_offset=30m"])
-    for name in ("pm_dm_deg", "pm_cm_deg", "pm_sampling_deg"):
+    for name in ("pm_dm_deg", "pm_cm_deg", "pm_first_deg", "pm_sampling_deg"):
         assert name not in figures
 
 
@@ -240,6 +246,7 @@ def test_loop_silent_without_crossing(tmp_path):
     assert "pm_dm_deg" not in figures
     assert "pm_sampling_deg" not in figures
     assert "pm_cm_deg" in figures
+    assert "pm_first_deg" in figures
 
 
 # OTA block bench
@@ -257,8 +264,8 @@ def test_ota_gain_at_both_ends(tmp_path):
     assert figures["gain_mid_db"] == pytest.approx(60.0, abs=0.01)
     assert figures["gain_pos_db"] == pytest.approx(60 + 10 * math.log10(1 + 4 * 0.2 * 0.75), abs=0.01)
     assert figures["gain_neg_db"] == pytest.approx(60 + 10 * math.log10(1 - 4 * 0.2 * 0.75), abs=0.01)
-    # 1000 / (2 * 250 kOhm) a side, doubled to one input device
-    assert figures["gm_ms"] == pytest.approx(4.0, rel=1e-3)
+    # gain of 1000 with one pole at 1/(2 pi 250 kOhm 2.4 pF)
+    assert figures["ugf_mhz"] == pytest.approx(1000 / (2 * math.pi * 250e3 * 2.4e-12) / 1e6, rel=0.01)
     assert figures["vsd_tail_v"] == pytest.approx(0.6, abs=1e-6)
     assert figures["iota_ua"] == pytest.approx(1.8 / 1.2e3 * 1e6, rel=1e-3)
 

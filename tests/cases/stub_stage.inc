@@ -57,8 +57,7 @@ boutn outn vss v = v(vdd)/2 + cm_offset + glitch*v(glitchsrc) - v(vout)/2
 * node A follows the held input, 10 mV per volt above va
 bap ap vss v = 0.5 + 0.01*v(held)
 ban an vss v = 0.5 - 0.01*v(held)
-* bias line and CMFB node that the benches read and preset
-rvbn vbn vss 1k
+* CMFB node that the benches preset
 rcmfb cmfb vss 1k
 xnetwork vss stub_network
 xcore vdd vss stub_core
@@ -75,8 +74,9 @@ rg g vss 1k
 rnt nt vss 1k
 .ends stub_vref
 
-* tail node 0.6 V below the supply
+* CMFB reference that the benches read, and the tail node 0.6 V below the supply
 .subckt stub_core vdd vss
+rcmref cmref vss 1k
 xota vdd vss stub_ota
 .ends stub_core
 .subckt stub_ota vdd vss
