@@ -3,28 +3,32 @@ Docara noise: .noise in both phases, an estimate of the sampled input-referred n
 * KLU gives wrong .noise results, so this deck uses the sparse solver
 .options sparse
 
+* Charge that sampling leaves on the node-A island, per unit of C1: the C1 plate
+* against node A scaled by (C1 + C2 + Cp)/C1. Cp is the pair's gate capacitance
+* with the wiring (0.26 pF at tt). One output keeps the plate and node A
+* correlated, so node-A noise that reaches the plate through C1 is not counted twice.
+.param island_ratio={(1p + 0.25p + 0.26p)/1p}
+bisland island 0 v = v(xnetwork.c1p) - v(xnetwork.c1n) - island_ratio*(v(ap) - v(an))
+
 .control
 set num_threads=1
 
 * evaluation: the differential output noise that the converter samples
 alter vsrcp acmag=1
 noise v(outp,outn) vsrcp dec 10 10k 10g
+let eval_uv = 1e6*onoise_total/4
+set eval_uv = $&eval_uv
 
-* sampling: node A noise frozen when S5 opens, and the kT/C on the C1 plates
+* sampling: the island charge frozen when S5 and S1 open
 alterparam sampling=1
 reset
 alter vsrcp acmag=1
-noise v(ap,an) vsrcp dec 10 10k 10g
-noise v(xnetwork.c1p,xnetwork.c1n) vsrcp dec 10 10k 10g
+noise v(island) vsrcp dec 10 10k 10g
+let island_uv = 1e6*onoise_total
 
-* input-referred: the output by the gain of four, node A by (C1 + C2)/(4 C2), the plates as they are
-let out_eval_uv = 1e6*noise2.onoise_total/4
-let nodea_uv = 1e6*1.25*noise4.onoise_total
-let plates_uv = 1e6*noise6.onoise_total
-let noise_uv = sqrt(out_eval_uv^2 + nodea_uv^2 + plates_uv^2)
-echo "noise_uv = $&noise_uv"
-echo "noise_eval_uv = $&out_eval_uv"
-echo "noise_nodea_uv = $&nodea_uv"
-echo "noise_plates_uv = $&plates_uv"
+let total_uv = sqrt($eval_uv^2 + island_uv^2)
+echo "noise_uv = $&total_uv"
+echo "noise_eval_uv = $eval_uv"
+echo "noise_island_uv = $&island_uv"
 .endc
 .end

@@ -304,3 +304,42 @@ def test_pmos_square_law(tmp_path):
     assert figures["vsg_v"] == pytest.approx(0.4 + math.sqrt(0.03), abs=1e-3)
     assert figures["vdsat_v"] == pytest.approx(math.sqrt(0.03), rel=0.01)
     assert figures["gm_400_ms"] == pytest.approx(2e3 * math.sqrt(10e-3 * 400e-6), rel=0.01)
+
+
+# noise
+
+NOISE_STUB = ROOT / "tests" / "cases" / "stub_held_noise.inc"
+BOLTZMANN = 1.380649e-23
+
+
+def run_noise(tmp_path, params=(), edit=None):
+    return run_bench("noise", tmp_path, params, fixture="benches/held.inc", stub=NOISE_STUB, edit=edit)
+
+
+def kt_over_c(capacitance):
+    return math.sqrt(BOLTZMANN * 300.15 / capacitance)
+
+
+def test_noise_known_parts(tmp_path):
+    figures = run_noise(tmp_path, [".temp 27"])
+    # both plates and both outputs carry kT/C on 1 pF; the output is referred by the gain of four
+    plates = math.sqrt(2) * kt_over_c(1e-12) * 1e6
+    outputs = math.sqrt(2) * kt_over_c(1e-12) * 1e6 / 4
+    assert figures["noise_island_uv"] == pytest.approx(plates, rel=0.03)
+    assert figures["noise_eval_uv"] == pytest.approx(outputs, rel=0.03)
+    assert figures["noise_uv"] == pytest.approx(math.hypot(plates, outputs), rel=0.03)
+
+
+def test_noise_keeps_node_a_correlated(tmp_path):
+    # node A copying the p plate cancels part of it instead of adding to it
+    figures = run_noise(tmp_path, [".temp 27", ".param plate_share=0.5"])
+    ratio = (1e-12 + 0.25e-12 + 0.26e-12) / 1e-12
+    expected = math.hypot(1 - 0.5 * ratio, 1) * kt_over_c(1e-12) * 1e6
+    assert figures["noise_island_uv"] == pytest.approx(expected, rel=0.03)
+
+
+def test_noise_fails_without_the_circuit(tmp_path):
+    figures = run_noise(tmp_path, [".temp 27"],
+                        edit=lambda text: text.replace(f".include {NOISE_STUB}", ""))
+    assert "noise_uv" not in figures
+    assert "noise_island_uv" not in figures
