@@ -11,7 +11,7 @@ vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.phi1) v(xdut.phi1b) v(xdut.phi1e) v(xdut.phi1eb)
+save v(vdd) v(clk) v(xdut.phi1) v(xdut.phi1b) v(xdut.phi1e) v(xdut.phi1eb)
 + v(xdut.phi2) v(xdut.phi2b) v(xdut.phi2e) v(xdut.phi2eb)
 tran 0.01n 345n
 
@@ -58,5 +58,10 @@ let lead2 = off2_phi2 - off2_phi2e
 compose leads values lead1 lead2
 let early_ns = 1e9*vecmin(leads)
 echo "early_ns = $&early_ns"
+
+* phase delay from the rising clk edge at the port
+meas tran clk_rise when v(clk)=$&half rise=1 from=240n
+let lag_ns = 1e9*(on2_phi2 - clk_rise)
+echo "lag_ns = $&lag_ns"
 .endc
 .end

@@ -24,21 +24,37 @@ op
 let vbn_op = v(xdut.vbn)
 alterparam cmfb_settled = $&vbn_op
 reset
-save v(vdd) v(outp) v(outn) v(xdut.ap) v(xdut.an) v(xdut.phi1e) v(xdut.phi2)
+save v(vdd) v(clk) v(outp) v(outn) v(xdut.ap) v(xdut.an) v(xdut.phi1e) v(xdut.phi2)
 tran 0.05n 1050n
 let vdiff = v(outp) - v(outn)
 
 meas tran vdd_level find v(vdd) at=10n
 let half = vdd_level/2
 
-* settling 40 ns after S4 closes, against the end of the stretched phase
-meas tran t_eval when v(xdut.phi2)=$&half rise=7
-let t_read = t_eval + 40n
+* evaluation starts at the rising clk edge at the port, so the phase delay counts
+meas tran t_clk when v(clk)=$&half rise=7
+meas tran t_phi2 when v(xdut.phi2)=$&half rise=1 from=$&t_clk
+let lag_ns = 1e9*(t_phi2 - t_clk)
+echo "lag_ns = $&lag_ns"
+
+* settling 40 ns after the clk edge, against the end of the stretched phase
+let t_read = t_clk + 40n
 meas tran vout_before find vdiff at=600n
 meas tran vout_40ns find vdiff at=$&t_read
 meas tran vout_final find vdiff at=1045n
 let settle_err_pct = 100*abs(vout_40ns - vout_final)/abs(vout_final - vout_before)
 echo "settle_err_pct = $&settle_err_pct"
+
+* slewing: from phi2 rising until the slope along the step last exceeds 90% of its peak
+* The peak is searched from 0.5 ns after phi2 to skip the brief jump as S2 and S4 share charge.
+let step_size = vout_final - vout_before
+let slope = deriv(vdiff)*step_size/abs(step_size)
+let t_search = t_phi2 + 0.5n
+meas tran slope_peak max slope from=$&t_search to=$&t_read
+let slope_edge = 0.9*slope_peak
+meas tran t_slewed when slope=$&slope_edge fall=last from=$&t_search to=$&t_read
+let slew_ns = 1e9*(t_slewed - t_phi2)
+echo "slew_ns = $&slew_ns"
 
 * phase-1 excursion of each output before evaluation, and node A when S5 opens
 meas tran outp_max max v(outp) from=600n to=650n

@@ -95,9 +95,17 @@ def test_accuracy_common_mode_error(tmp_path):
 
 # step
 
+# the stretched clk edge crosses half supply at 650.1 ns, and the error is read 40 ns later
+STEP = 4.02 * 0.25
+LINEAR_SLEW_NS = 0.5 + 8 * math.log(1 / 0.9)
+
+
 def test_step_settling(tmp_path):
     figures = run_bench("step", tmp_path)
-    assert figures["settle_err_pct"] == pytest.approx(100 * math.exp(-5), rel=0.01)
+    assert figures["lag_ns"] == pytest.approx(2.6, abs=0.01)
+    assert figures["settle_err_pct"] == pytest.approx(100 * math.exp(-37.4 / 8), rel=0.01)
+    # a linear step reads the search offset plus tau ln(1/0.9)
+    assert figures["slew_ns"] == pytest.approx(LINEAR_SLEW_NS, abs=0.1)
     assert figures["nodea_p"] == pytest.approx(0.50125, abs=1e-4)
     assert figures["nodea_n"] == pytest.approx(0.49875, abs=1e-4)
     # the output holds the last minus-full-scale result through sampling
@@ -106,7 +114,36 @@ def test_step_settling(tmp_path):
 
 def test_step_faster_pole(tmp_path):
     figures = run_bench("step", tmp_path, [".param tau=4n"])
-    assert figures["settle_err_pct"] == pytest.approx(100 * math.exp(-10), rel=0.02)
+    assert figures["settle_err_pct"] == pytest.approx(100 * math.exp(-37.4 / 4), rel=0.02)
+    assert figures["slew_ns"] == pytest.approx(0.5 + 4 * math.log(1 / 0.9), abs=0.1)
+
+
+def test_step_longer_phase_delay(tmp_path):
+    figures = run_bench("step", tmp_path, [".param phase_delay=5.2n"])
+    assert figures["lag_ns"] == pytest.approx(5.2, abs=0.01)
+    assert figures["settle_err_pct"] == pytest.approx(100 * math.exp(-34.8 / 8), rel=0.01)
+
+
+def slewed_error_pct(step, slew_rate, tau, settle_time):
+    """Error left by a step that slews until its error is slew_rate*tau, then settles on tau."""
+    slewing = (step - slew_rate * tau) / slew_rate
+    return 100 * slew_rate * tau * math.exp(-(settle_time - slewing) / tau) / step, slewing
+
+
+def test_step_slewing(tmp_path):
+    figures = run_bench("step", tmp_path, [".param slew_rate=5e7"])
+    error, slewing = slewed_error_pct(STEP, 5e7, 8e-9, 37.4e-9)
+    # 12.1 ns of slewing, then the slope falls to 90% of the slew rate in tau ln(1/0.9)
+    assert figures["slew_ns"] == pytest.approx(1e9 * slewing + 8 * math.log(1 / 0.9), abs=0.1)
+    assert figures["settle_err_pct"] == pytest.approx(error, rel=0.02)
+
+
+def test_step_falling_output(tmp_path):
+    # a gain of minus four turns the step over; the figures keep their values
+    figures = run_bench("step", tmp_path, [".param slew_rate=5e7 gain_error=-2"])
+    error, slewing = slewed_error_pct(4 * 0.25, 5e7, 8e-9, 37.4e-9)
+    assert figures["slew_ns"] == pytest.approx(1e9 * slewing + 8 * math.log(1 / 0.9), abs=0.1)
+    assert figures["settle_err_pct"] == pytest.approx(error, rel=0.02)
 
 
 def test_step_fails_without_clock(tmp_path):
@@ -116,7 +153,17 @@ def test_step_fails_without_clock(tmp_path):
         assert "vclk clksrc 0 0\n" in text
         return text
     figures = run_bench("step", tmp_path, edit=stop_clock)
-    assert "settle_err_pct" not in figures
+    for name in ("settle_err_pct", "lag_ns", "slew_ns"):
+        assert name not in figures
+
+
+def test_step_fails_without_stretched_edge(tmp_path):
+    def drop_edge(text):
+        assert " 650n 0 650.2n {vdd})" in text
+        return text.replace(" 650n 0 650.2n {vdd})", ")")
+    figures = run_bench("step", tmp_path, edit=drop_edge)
+    for name in ("settle_err_pct", "lag_ns", "slew_ns"):
+        assert name not in figures
 
 
 # clocks
@@ -125,6 +172,13 @@ def test_clocks_known_gap(tmp_path):
     figures = run_bench("clocks", tmp_path)
     assert figures["gap_ns"] == pytest.approx(2.0, abs=0.01)
     assert figures["early_ns"] == pytest.approx(0.5, abs=0.01)
+    assert figures["lag_ns"] == pytest.approx(2.6, abs=0.01)
+
+
+def test_clocks_lag_follows_phase_delay(tmp_path):
+    figures = run_bench("clocks", tmp_path, [".param phase_delay=5.2n"])
+    assert figures["lag_ns"] == pytest.approx(5.2, abs=0.01)
+    assert figures["gap_ns"] == pytest.approx(4.6, abs=0.01)
 
 
 def test_clocks_worst_at_rise(tmp_path):
@@ -144,6 +198,7 @@ def test_clocks_fail_without_clock(tmp_path):
                         edit=lambda text: text.replace("vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)",
                                                        "vclk clksrc 0 0"))
     assert "gap_ns" not in figures
+    assert "lag_ns" not in figures
 
 
 # startup

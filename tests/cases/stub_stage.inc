@@ -1,10 +1,11 @@
 * Ideal stand-in for the stage, with known answers for the bench measurements.
 * It takes the place of benches/stage.inc in tests/test_benches.py and needs no PDK.
 * Known behaviour: gain 4*(1+gain_error), input offset offset_in, common-mode gain
-* cm_gain, single-pole settling with tau in evaluation, output held in sampling,
-* 1.8 kOhm from vdd to ground, phases 2.0 ns apart at half supply, early phases 0.5 ns early.
+* cm_gain, single-pole settling with tau in evaluation after slewing at slew_rate (V/s),
+* output held in sampling, 1.8 kOhm from vdd to ground, phi2 rising phase_delay after clk,
+* phases 2.0 ns apart at half supply, early phases 0.5 ns early.
 
-.param gain_error=0.005 offset_in=1m cm_gain=0.004 tau=8n
+.param gain_error=0.005 offset_in=1m cm_gain=0.004 tau=8n slew_rate=1e15 phase_delay=2.6n
 .param skew_rise=0 skew_fall=0 glitch=0 glitch_at=2.95u cm_offset=0
 
 .subckt docara vdd vss inp inn outp outn clk ibias
@@ -12,17 +13,17 @@ rsupply vdd vss 1.8k
 ribias ibias vss 10k
 bhalf half vss v = v(vdd)/2
 
-* clock taps: 0.1, 0.6 and 2.6 ns after clk, and skewed taps for two complements
+* clock taps: 0.1, 0.6 ns and phase_delay after clk, and skewed taps for two complements
 bclk clkbuf vss v = v(clk)
 tearly clkbuf vss clk01 vss z0=1k td=0.1n
 rearly clk01 vss 1k
 tshort clkbuf vss clk06 vss z0=1k td=0.6n
 rshort clk06 vss 1k
-tlong clkbuf vss clk26 vss z0=1k td=2.6n
+tlong clkbuf vss clk26 vss z0=1k td={phase_delay}
 rlong clk26 vss 1k
-trise clkbuf vss clkrs vss z0=1k td={2.6n-skew_rise}
+trise clkbuf vss clkrs vss z0=1k td={phase_delay-skew_rise}
 rrise clkrs vss 1k
-tfall clkbuf vss clkfs vss z0=1k td={2.6n-skew_fall}
+tfall clkbuf vss clkfs vss z0=1k td={phase_delay-skew_fall}
 rfall clkfs vss 1k
 
 * phase 2 needs both taps high, phase 1 both low
@@ -45,9 +46,9 @@ chold held vss 1p
 ssamplecm vcmin heldcm phi1 half ideal_switch
 choldcm heldcm vss 1p
 btarget target vss v = 4*(1+gain_error)*(v(held) + offset_in) + cm_gain*(v(heldcm) - 0.9)
-.model settle_switch sw vt=0 vh=0 ron={tau/1n} roff=1e15
-sevaluate target vout phi2 half settle_switch
+bevaluate vss vout i = hi(v(phi2)-v(half))*1n*max(-slew_rate, min(slew_rate, (v(target)-v(vout))/tau))
 cout vout vss 1n
+rhold vout target 1e15
 
 * outputs around half supply, with an optional 50 mV common-mode glitch
 vglitch glitchsrc vss pulse(0 50m {glitch_at} 1n 1n 100n)
