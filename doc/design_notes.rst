@@ -97,8 +97,8 @@ Clock generator
 **Gap too small at ff_cold.** With L = 0.35 feedback inverters the gap was
 0.79 ns at tt and 0.57 ns at ff_cold. Every delay in the loop shrinks to about
 0.65 of its tt value at ff_cold, so the feedback inverters went to L = 1.8. The
-stage's clocks bench now reads 2.57 ns at tt and 1.63 ns at ff_cold, with the
-real switches as load.
+stage's clocks bench then read 2.57 ns at tt and 1.63 ns at ff_cold, with the
+real switches as load. They have since given way to an RC (below).
 
 **Early lines rose before the main lines.** The first early gate took the
 delay-chain output as its second input, and its light load made phi2e rise
@@ -108,6 +108,52 @@ after the main ones.
 **Slow rising edge.** With 8 um PMOS in the output drivers the rising edge at
 ss_cold was 0.38 ns. The drivers went to 12 um.
 
+**Phase delay too long at ss_hot.** Evaluation is counted from the rising clk
+edge at the port, and phi2 rose 5.66 ns after that edge at ss_hot. Read 40 ns
+after the edge, the step bench gave 0.129 % at ss_hot against 0.1 %. Two
+things made the delay long. The lead chain of the early lines sat in both the
+phase-1 turn-off and the phase-2 turn-on, so we paid for it twice. And the gap
+came from the L = 1.8 feedback inverters, whose delay at ss_hot is 2.5 times
+that at ff_cold, so the 1.5 ns that ff_cold needs grew to 4 ns at ss_hot.
+
+Each feedback is now an inverter that drives about 27 kOhm of res_high_po
+(w = 0.35, l = 28) into the gate of a 4/2 nfet, about 70 fF, read by a small
+inverter. Poly and gate oxide spread less over the corners than inverter
+delay does: the gap now grows 1.38 times from ff_cold to ss_hot and 1.60 times
+to ss_cold, against 2.48 and 2.10 before. The lead chain is two L = 0.65
+inverters, and the main lines take a NOR of early1 and the chain's output, so
+the chain delays only their falling edge and counts once.
+
+Clocks bench at each corner (``gap_ns``, ``early_ns`` and ``lag_ns``, the delay
+from the rising clk edge to phi2 at half supply):
+
+======== =============== =============== ===============
+Corner   gap_ns          early_ns        lag_ns
+         before / after  before / after  before / after
+======== =============== =============== ===============
+tt       2.57 / 1.84     0.70 / 0.62     3.71 / 2.83
+ss_hot   4.05 / 2.20     1.03 / 0.92     5.66 / 3.58
+ss_cold  3.43 / 2.54     1.02 / 0.90     5.08 / 3.95
+ff_cold  1.63 / 1.59     0.45 / 0.41     2.42 / 2.28
+======== =============== =============== ===============
+
+The step bench, read 40 ns after the clk edge, went from 0.129 % to 0.082 % at
+ss_hot on the present OTA (the old generator was run in a scratch copy with the
+new bench). Note that ss_cold now has the longest delay, 3.95 ns.
+
+**Early lead lost with the chain.** The first try dropped the lead chain and
+gave the early gate clk_n as a third input, so that the rising clk edge would
+take phi1e down through a shorter path. The two paths differed by about two
+gates, and early_ns read 0.025 ns at ff_cold and 0.065 ns at ss_hot. The chain
+came back on the falling edge only, as above. clk_n stays on the early gate,
+which now takes phi1e down 0.45 ns after the clk edge at ss_hot.
+
+**Output common mode moved with the new generator.** The accuracy bench's
+out_cm_err_mv went from +10.4 to +12.7 mV at tt and from +12.5 to +14.6 mV at
+ff_cold when the generator above replaced the old one (old generator in a
+scratch copy, same bench). The row still holds at nominal, but the shift eats
+into the margin that mismatch needs. Its cause is not found yet.
+
 **Phase-to-complement skew.** The always-on pass gate that stands in for an
 inverter on the true side was slow on rising edges and fast on falling ones,
 which left 45 to 58 ps of skew. Resizing its two devices brought it to 34 ps at
@@ -115,6 +161,24 @@ tt and 56 ps at worst.
 
 Benches
 -------
+
+**Settling read from phi2.** The step bench read the error 40 ns after phi2
+rose, which left the phase delay out of the settling row. It now reads 40 ns
+after the rising clk edge at the stage's port and prints that delay as
+``lag_ns``.
+
+**Slope peak on the switches' charge sharing.** The first slewing figure took
+the peak slope from phi2 rising. At ss_hot the largest slope, 389 V/us, came
+0.14 ns after phi2, as S2 and S4 closed and shared charge, and the bench read
+0.14 ns of slewing. The output's own peak, 166 V/us, comes about 1.4 ns after
+phi2. The search now starts 0.5 ns after phi2, and ``slew_ns`` reads 2.48 ns
+at ss_hot. A step with no slewing reads 0.5 ns plus 0.1 tau.
+
+**Stand-in output without a DC path.** To give the stand-in stage a slew rate,
+its evaluation switch became a clamped current into the output capacitor. The
+output node then had no DC path, the operating point failed and the transfer
+tests lost their figures. A 1e15 ohm resistor to the target holds the node, as
+the switch's off resistance did.
 
 **Ideal bias current at zero supply.** The startup bench first used an ideal
 20 uA source into ibias. At the initial operating point, with no supply, the

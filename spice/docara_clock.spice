@@ -24,7 +24,7 @@ Xchain1b_n chain1b chain1a vss vss sky130_fd_pr__nfet_01v8 L=0.65 W=0.42 ad=0.12
 
 * phase 1 main lines
 * split1 is a NOR of early1 and its delayed copy, so phi1 falls after the lead chain but rises
-* without it. The chain then adds to the clk to phi2 delay once, not twice.
+* without it. The chain then delays phi2 only through the turn-off of phi1.
 Xsplit1_pa split1 early1 split1_s vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xsplit1_pb split1_s chain1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xsplit1_na split1 early1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58

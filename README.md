@@ -34,13 +34,15 @@ output common mode comes from docara_vref, a current-mode bandgap, and is
 | high | evaluation (phi2, phi2e) | S2, S4, S6 | the output moves to four times the sampled input |
 
 The converter samples the output on the falling clk edge, which closes
-evaluation; phi2 stays high for about 1 ns after that edge. At each clk edge the
-switches of the ending phase open 0.3 to 1.6 ns after the edge and those of the
-next phase close 2.4 to 5.7 ns after it (clocks bench, ff_cold to ss_hot), so
-evaluation starts at least 44 ns before the falling edge and the 40 ns
-settling point falls inside it. phi1e and phi2e fall 0.45 to 1.03 ns before phi1 and phi2, so S5 freezes
-node A before S1 and S3 open, and S6 samples the output before S4 breaks the
-loop. An input must be steady from the falling clk edge to the rising one.
+evaluation, and phi2 stays high for 0.7 to 1.5 ns after that edge. Evaluation
+is counted from the rising clk edge at the port, so the settling row is read
+40 ns after it and the phase delay comes out of those 40 ns. At each clk edge
+the switches of the ending phase open 0.25 to 1.5 ns after the edge and those
+of the next phase close 2.3 to 4.0 ns after it (clocks bench, ff_cold to
+ss_cold). phi2 rises 3.6 ns after the rising edge at ss_hot. phi1e and phi2e
+fall 0.41 to 0.92 ns before phi1 and phi2, so S5 freezes node A before S1 and
+S3 open, and S6 samples the output before S4 breaks the loop. An input must
+be steady from the falling clk edge to the rising one.
 
 ## Ports
 
@@ -60,11 +62,17 @@ or extracted yet. All of them are from one `signoff run signoff/docara.toml`
 on the committed design: the tt column is its nominal run at tt (1.8 V, 27 C,
 no mismatch), which `make typical` prints too, the worst corner is the worst of
 tt, ss_hot, ss_cold and ff_cold, and the mismatch rows give the statistic over
-the fixed seeds.
+the fixed seeds. The settling and clock non-overlap rows are the exception.
+They changed with the clock generator and the step bench, and come from
+`signoff sim signoff/docara.toml step` and `clocks` at each corner with
+`--samples 0` on that design. The other rows predate that change and have not
+been rerun. Spot checks of the new generator with `signoff sim` gave 4.06 mW at
+tt (transfer bench) and moved the output common mode by about +2.2 mV, to
++12.7 mV at tt and +14.6 mV at ff_cold (accuracy bench).
 
 | Row | Limit | tt | Worst | Run |
 |---|---|---|---|---|
-| settling, error 40 ns into evaluation | at most 0.1 % | 0.0053 % | 0.037 % (ss_hot) | step |
+| settling, error 40 ns after the rising clk edge | at most 0.1 % | 0.0112 % | 0.082 % (ss_hot) | step, `signoff sim` |
 | gain error, mean ± 3 sigma, 20 samples a corner | within ±1.0 % | -0.112 to +0.130 % | +0.177 % (ss_hot) | accuracy, `signoff run` |
 | offset, mean ± 3 sigma, 30 samples at tt | within ±3 mV | -0.106 to +0.104 mV | | accuracy, `signoff run` |
 | sampled CMRR, mean − 3 sigma, 30 samples at tt | at least 50 dB | 67.1 dB | | accuracy, `signoff run` |
@@ -77,7 +85,7 @@ the fixed seeds.
 | function at tt, gain against four | within ±1.0 % | 0.0056 % | | transfer |
 | function at every corner | within ±1.0 % | 0.0056 % | 0.021 % (ss_cold) | transfer |
 | start-up after a supply ramp | at most 10 us | 1.5 us | 3.6 us (ss_cold) | startup |
-| clock non-overlap, switches as load | at least 1.5 ns | 2.57 ns | 1.63 ns (ff_cold) | clocks |
+| clock non-overlap, switches as load | at least 1.5 ns | 1.84 ns | 1.59 ns (ff_cold) | clocks, `signoff sim` |
 | output common mode against 0.9 V (project row) | within ±25 mV | +10.4 mV | +12.5 mV (ff_cold) | accuracy |
 
 Some figures that are not rows matter as much. The first sample after a jump
