@@ -22,11 +22,16 @@ vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 .control
 set num_threads=1
 
-* the CMFB node settles at its reference while the outputs sit at vcm; take it from
-* an operating point first
+* The CMFB node settles at its reference while the outputs sit at vcm. A free
+* operating point puts that reference up to 50 mV away from where the preset
+* operating point does, so take it from the preset start of a short run.
 op
 let cmref_op = v(xdut.xcore.cmref)
 alterparam cmfb_settled = $&cmref_op
+reset
+tran 1n 1n
+let cmref_start = v(xdut.xcore.cmref)[0]
+alterparam cmfb_settled = $&cmref_start
 reset
 save v(vdd) v(outp) v(outn) v(xdut.xcore.xota.tail)
 tran 0.1n 3101n

@@ -58,12 +58,17 @@ xrdrv replica replica vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 p
 * First-stage common-mode loop: two pairs compare each output with the replica.
 * Its diode (cmsense) and the load gates (cmload) are joined one level up, so a
 * bench can open this loop as it opens the CMFB loop.
-xsensep vdd firstp sensetp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsensep senseside firstp sensetp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsenserp cmsense replica sensetp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsensen vdd firstn sensetn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsensen senseside firstn sensetn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsensern cmsense replica sensetn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsenstp sensetp vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsenstn sensetn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcmdiode cmsense cmsense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* The other half of each pair drains into a diode of its own, not vdd, because at
+* L = 0.5 a 0.6 V difference in drain voltage moved the loop's balance by 15 to
+* 25 mV through DIBL.
+xsidediode senseside senseside vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends docara_ota
