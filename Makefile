@@ -4,7 +4,9 @@ STAGE_BENCHES := transfer step accuracy loop startup clocks noise
 BLOCK_BENCHES := ota pmos_lvt
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: typical blocks test bench-tests signoff caps
+PYTHON_EXE ?= python3
+
+.PHONY: typical blocks test bench-tests signoff caps gds layout-png
 
 # the whole stage at tt on the schematic, no mismatch
 typical:
@@ -28,3 +30,11 @@ signoff:
 
 caps:
 	python3 spice/gen_caps.py
+
+# the drawn core, written to build/gds (never committed)
+gds:
+	$(PYTHON_EXE) layout/docara_core.py
+
+# the layout picture in doc/
+layout-png: gds
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/docara_core.gds doc/docara_core_layout.png

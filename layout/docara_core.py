@@ -1,0 +1,569 @@
+# Docara core layout: docara_ota with docara_cmfb, drawn from layers in klayout.db
+import os
+import sys
+
+import klayout.db as db
+
+# devices: kind, width of one finger (um), fingers, length (um), nets (d g s b; res and MIM: top/first, second)
+DEVICES = {
+    # docara_ota
+    "xtail": ("pfet_lvt", 15.0, 28, 1.0, ("tail", "vbp", "vdd", "vdd")),
+    "xinp": ("pfet_lvt", 25.0, 8, 0.35, ("foldn", "inp", "tail", "tail")),
+    "xinn": ("pfet_lvt", 25.0, 8, 0.35, ("foldp", "inn", "tail", "tail")),
+    "xsinkp": ("nfet", 20.0, 16, 1.0, ("foldp", "vbn", "vss", "vss")),
+    "xsinkn": ("nfet", 20.0, 16, 1.0, ("foldn", "vbn", "vss", "vss")),
+    "xncasp": ("nfet", 10.0, 3, 0.5, ("firstp", "vbnc", "foldp", "vss")),
+    "xncasn": ("nfet", 10.0, 3, 0.5, ("firstn", "vbnc", "foldn", "vss")),
+    "xpcasp": ("pfet_lvt", 10.0, 7, 0.5, ("firstp", "vbpc", "loadp", "vdd")),
+    "xpcasn": ("pfet_lvt", 10.0, 7, 0.5, ("firstn", "vbpc", "loadn", "vdd")),
+    "xloadp": ("pfet_lvt", 10.0, 10, 1.0, ("loadp", "cmload", "vdd", "vdd")),
+    "xloadn": ("pfet_lvt", 10.0, 10, 1.0, ("loadn", "cmload", "vdd", "vdd")),
+    "xdrvp": ("nfet", 10.0, 8, 0.5, ("outp", "firstn", "vss", "vss")),
+    "xdrvn": ("nfet", 10.0, 8, 0.5, ("outn", "firstp", "vss", "vss")),
+    "xsrcp": ("pfet_lvt", 20.0, 12, 1.0, ("outp", "ctrl", "vdd", "vdd")),
+    "xsrcn": ("pfet_lvt", 20.0, 12, 1.0, ("outn", "ctrl", "vdd", "vdd")),
+    "xzp": ("res", 1.0, 1, 8.0, ("firstn", "zp")),
+    "xzn": ("res", 1.0, 1, 8.0, ("firstp", "zn")),
+    "xccp": ("mim", 27.4, 1, 27.4, ("zp", "outp")),
+    "xccn": ("mim", 27.4, 1, 27.4, ("zn", "outn")),
+    "xrefp": ("nfet", 10.0, 1, 0.5, ("cmref", "firstp", "vss", "vss")),
+    "xrefn": ("nfet", 10.0, 1, 0.5, ("cmref", "firstn", "vss", "vss")),
+    "xrefd": ("pfet_lvt", 20.0, 3, 1.0, ("cmref", "cmref", "vdd", "vdd")),
+    "xrsrc": ("pfet_lvt", 10.0, 3, 1.0, ("replica", "vbp", "vdd", "vdd")),
+    "xrdrv": ("nfet", 10.0, 1, 0.5, ("replica", "replica", "vss", "vss")),
+    "xsensep": ("nfet_lvt", 10.0, 1, 0.5, ("vdd", "firstp", "sensetp", "vss")),
+    "xsenserp": ("nfet_lvt", 10.0, 1, 0.5, ("cmsense", "replica", "sensetp", "vss")),
+    "xsensen": ("nfet_lvt", 10.0, 1, 0.5, ("vdd", "firstn", "sensetn", "vss")),
+    "xsensern": ("nfet_lvt", 10.0, 1, 0.5, ("cmsense", "replica", "sensetn", "vss")),
+    "xsenstp": ("nfet", 10.0, 2, 1.0, ("sensetp", "vbn", "vss", "vss")),
+    "xsenstn": ("nfet", 10.0, 2, 1.0, ("sensetn", "vbn", "vss", "vss")),
+    "xcmdiode": ("pfet_lvt", 10.0, 2, 1.0, ("cmsense", "cmsense", "vdd", "vdd")),
+    # docara_cmfb
+    "xcsp": ("mim", 10.0, 1, 10.0, ("outp", "cmfb")),
+    "xcsn": ("mim", 10.0, 1, 10.0, ("outn", "cmfb")),
+    "xcrp": ("mim", 7.0, 1, 7.0, ("crpo", "crpc")),
+    "xcrn": ("mim", 7.0, 1, 7.0, ("crno", "crnc")),
+    "xs1a_n": ("nfet_lvt", 1.0, 1, 0.15, ("crpo", "phi1", "vcm", "vss")),
+    "xs1a_p": ("pfet_lvt", 2.0, 1, 0.35, ("crpo", "phi1b", "vcm", "vdd")),
+    "xs1b_n": ("nfet_lvt", 1.0, 1, 0.15, ("crno", "phi1", "vcm", "vss")),
+    "xs1b_p": ("pfet_lvt", 2.0, 1, 0.35, ("crno", "phi1b", "vcm", "vdd")),
+    "xs1c_n": ("nfet_lvt", 1.0, 1, 0.15, ("crpc", "phi1", "cmref", "vss")),
+    "xs1c_p": ("pfet_lvt", 2.0, 1, 0.35, ("crpc", "phi1b", "cmref", "vdd")),
+    "xs1d_n": ("nfet_lvt", 1.0, 1, 0.15, ("crnc", "phi1", "cmref", "vss")),
+    "xs1d_p": ("pfet_lvt", 2.0, 1, 0.35, ("crnc", "phi1b", "cmref", "vdd")),
+    "xs2a_n": ("nfet_lvt", 1.0, 1, 0.15, ("crpo", "phi2", "outp", "vss")),
+    "xs2a_p": ("pfet_lvt", 2.0, 1, 0.35, ("crpo", "phi2b", "outp", "vdd")),
+    "xs2b_n": ("nfet_lvt", 1.0, 1, 0.15, ("crno", "phi2", "outn", "vss")),
+    "xs2b_p": ("pfet_lvt", 2.0, 1, 0.35, ("crno", "phi2b", "outn", "vdd")),
+    "xs2c_n": ("nfet_lvt", 1.0, 1, 0.15, ("crpc", "phi2", "cmfb", "vss")),
+    "xs2c_p": ("pfet_lvt", 2.0, 1, 0.35, ("crpc", "phi2b", "cmfb", "vdd")),
+    "xs2d_n": ("nfet_lvt", 1.0, 1, 0.15, ("crnc", "phi2", "cmfb", "vss")),
+    "xs2d_p": ("pfet_lvt", 2.0, 1, 0.35, ("crnc", "phi2b", "cmfb", "vdd")),
+}
+
+PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "cmfb", "ctrl", "cmsense", "cmload",
+         "vbp", "vbpc", "vbnc", "vbn", "phi1", "phi1b", "phi2", "phi2b", "vcm"]
+SUPPLIES = {"vdd", "vss", "tail"}
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "met2_label": (69, 5), "met3_label": (70, 5),
+}
+
+GRID = 0.005
+SD = 0.53            # source/drain opening between gates
+ISLAND_GAP = 0.6     # diffusion gap between islands of one strip
+LANE = 0.8           # met2 lane pitch
+STRIP_GAP = 1.0
+RING_MARGIN = 0.8
+RING = 0.5
+TRUNK_GAP = 0.4
+TRACK_GAP = 0.4
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def spread(low, high, size, pitch):
+    """Centres of as many cuts of size at pitch as fit in [low, high], centred."""
+    count = int((high - low - size) // pitch + 1e-9) + 1
+    if high - low < size - 1e-9:
+        return []
+    span = size + (count - 1) * pitch
+    first = snap(low + (high - low - span) / 2 + size / 2)
+    return [snap(first + index * pitch) for index in range(count)]
+
+
+class Canvas:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x0, y0, x1, y1))
+
+    def square(self, layer, x, y, size):
+        half = size / 2
+        self.rect(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, layer, x, y, text):
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+
+# cut sizes
+def licon(cv, x, y):
+    cv.square("licon", x, y, 0.17)
+
+
+def mcon(cv, x, y):
+    cv.square("mcon", x, y, 0.17)
+
+
+def via1(cv, x, y):
+    cv.square("via1", x, y, 0.15)
+
+
+def via2(cv, x, y):
+    cv.square("via2", x, y, 0.2)
+
+
+def via3(cv, x, y):
+    cv.square("via3", x, y, 0.2)
+
+
+# finger sequences
+class Segment:
+    def __init__(self, gates, drains):
+        self.gates = gates          # [(gate net, device)] one a finger
+        self.sds = drains           # source/drain nets, one more than fingers
+
+
+def fingers(name, count=None, start="s"):
+    kind, width, nf, length, (drain, gate, source, body) = DEVICES[name]
+    count = nf if count is None else count
+    first, second = (source, drain) if start == "s" else (drain, source)
+    return Segment([(gate, name)] * count, [first if index % 2 == 0 else second for index in range(count + 1)])
+
+
+def mirrored(segment):
+    return Segment(segment.gates[::-1], segment.sds[::-1])
+
+
+def interleave(first, second, each, flip=False):
+    """Two devices on one source in two-finger units, ABBA order; an odd finger goes to each end."""
+    if flip:
+        first, second = second, first
+    nets = {name: DEVICES[name][4] for name in (first, second)}
+    source = nets[first][2]
+    assert source == nets[second][2], f"{first} and {second} do not share a source"
+    gates, sds = [], [source]
+    if each % 2:
+        gates, sds = [(nets[first][1], first)], [nets[first][0], source]
+    for letter in ("ABBA" * each)[: 2 * (each // 2)]:
+        name = first if letter == "A" else second
+        gates += [(nets[name][1], name)] * 2
+        sds += [nets[name][0], source]
+    if each % 2:
+        gates.append((nets[second][1], second))
+        sds.append(nets[second][0])
+    return Segment(gates, sds)
+
+
+def dummy(net):
+    return Segment([(net, None)], [net, net])
+
+
+def rows(name, count):
+    nf = DEVICES[name][2]
+    assert nf % count == 0, f"{name}: {nf} fingers do not split into {count} rows"
+    return nf // count
+
+
+# one strip of fingers with a common width and length
+def draw_strip(cv, x0, y0, segments):
+    devices = [name for segment in segments for _, name in segment.gates if name]
+    kinds = {DEVICES[name][0] for name in devices}
+    widths = {DEVICES[name][1] for name in devices}
+    lengths = {DEVICES[name][3] for name in devices}
+    assert len(kinds) == 1 and len(widths) == 1 and len(lengths) == 1, f"mixed strip {devices}"
+    kind, width, length = kinds.pop(), widths.pop(), lengths.pop()
+    pitch = snap(length + SD)
+
+    # islands: segments that meet on one net share diffusion
+    islands = []
+    for segment in segments:
+        if islands and islands[-1].sds[-1] == segment.sds[0]:
+            islands[-1] = Segment(islands[-1].gates + segment.gates, islands[-1].sds + segment.sds[1:])
+        else:
+            islands.append(segment)
+
+    sd_nets = list(dict.fromkeys(net for island in islands for net in island.sds))
+    gate_nets = list(dict.fromkeys(net for island in islands for net, _ in island.gates))
+    over = (len(sd_nets) - 1) * LANE <= width - 0.9
+    sd_lane = {net: (y0 + 0.5 + index * LANE) if over else (y0 - 0.65 - index * LANE)
+               for index, net in enumerate(sd_nets)}
+    top = y0 + width
+    gate_lane = {net: top + 1.3 + index * LANE for index, net in enumerate(gate_nets)}
+
+    x = x0
+    columns, runs = [], []
+    for island in islands:
+        count = len(island.gates)
+        x_end = x + SD + count * pitch
+        cv.rect("diff", x, y0, x_end, top)
+        for index, net in enumerate(island.sds):
+            columns.append((x + SD / 2 + index * pitch, net))
+        for index, (net, _) in enumerate(island.gates):
+            gate_x = x + SD + index * pitch
+            if runs and runs[-1][0] == net and runs[-1][2] == gate_x - SD:
+                runs[-1][2] = gate_x + length
+            else:
+                runs.append([net, gate_x, gate_x + length])
+            cv.rect("poly", gate_x, y0 - 0.13, gate_x + length, top + 0.73)
+        x = x_end + ISLAND_GAP
+    x_end = x - ISLAND_GAP
+
+    # source and drain columns
+    cuts = spread(y0 + 0.1, top - 0.1, 0.17, 0.36)
+    for xc, net in columns:
+        for yc in cuts:
+            licon(cv, xc, yc)
+            mcon(cv, xc, yc)
+        cv.rect("li", xc - 0.085, cuts[0] - 0.165, xc + 0.085, cuts[-1] + 0.165)
+        bottom = cuts[0] - 0.145 if over else sd_lane[net] - 0.2
+        cv.rect("met1", xc - 0.13, bottom, xc + 0.13, cuts[-1] + 0.145)
+        via1(cv, xc, sd_lane[net])
+
+    # gate straps, one a run of fingers on one net
+    extend = max(0.0, snap((0.27 - length) / 2 + 0.0049))
+    cut_x = []
+    for net, start, end in runs:
+        left, right = start - extend, end + extend
+        cv.rect("poly", left, top + 0.36, right, top + 0.73)
+        xs = spread(left + 0.05, right - 0.05, 0.17, 0.36)
+        for xc in xs:
+            licon(cv, xc, top + 0.545)
+            mcon(cv, xc, top + 0.545)
+        cut_x += xs
+        cv.rect("li", xs[0] - 0.165, top + 0.43, xs[-1] + 0.165, top + 0.66)
+        cv.rect("met1", xs[0] - 0.145, top + 0.40, xs[-1] + 0.145, top + 0.69)
+        stub = snap((start + end) / 2)
+        cv.rect("met1", stub - 0.13, top + 0.40, stub + 0.13, gate_lane[net] + 0.2)
+        via1(cv, stub, gate_lane[net])
+    cv.rect("npc", min(cut_x) - 0.1, top + 0.36, max(cut_x) + 0.1, top + 0.73)
+
+    # lanes
+    lanes = []
+    for net, y in list(sd_lane.items()) + list(gate_lane.items()):
+        cv.rect("met2", x0, y - 0.2, x_end, y + 0.2)
+        lanes.append((net, y, x0, x_end))
+
+    # implants
+    implant = "psdm" if kind.startswith("pfet") else "nsdm"
+    cv.rect(implant, x0 - 0.125, y0 - 0.125, x_end + 0.125, top + 0.125)
+    if kind.endswith("lvt"):
+        cv.rect("lvtn", x0 - 0.18, y0 - 0.18, x_end + 0.18, top + 0.18)
+
+    y_low = min([y0 - 0.13] + [y - 0.2 for y in sd_lane.values()])
+    y_high = max(gate_lane.values()) + 0.2
+    return (x0, y_low, x_end, y_high), lanes
+
+
+# tap ring with its supply lanes on the top and bottom sides
+def draw_ring(cv, box, net, ntype):
+    x0, y0, x1, y1 = box
+    sides = [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
+             (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)]
+    for side in sides:
+        for layer in ("tap", "li", "met1"):
+            cv.rect(layer, *side)
+        cv.rect("nsdm" if ntype else "psdm", side[0] - 0.125, side[1] - 0.125, side[2] + 0.125, side[3] + 0.125)
+    half = RING / 2
+    for yc in (y0 + half, y1 - half):
+        for xc in spread(x0 + 0.1, x1 - 0.1, 0.17, 0.8):
+            licon(cv, xc, yc)
+            mcon(cv, xc, yc)
+    for xc in (x0 + half, x1 - half):
+        for yc in spread(y0 + RING + 0.2, y1 - RING - 0.2, 0.17, 0.8):
+            licon(cv, xc, yc)
+            mcon(cv, xc, yc)
+    lanes = []
+    for yc in (y0 + half, y1 - half):
+        cv.rect("met2", x0, yc - 0.2, x1, yc + 0.2)
+        for xc in spread(x0 + 0.3, x1 - 0.3, 0.15, 2.0):
+            via1(cv, xc, yc)
+        lanes.append((net, yc, x0, x1))
+    return lanes
+
+
+class Group:
+    """Strips stacked bottom to top inside one tap ring."""
+
+    def __init__(self, name, ring_net, well, strips):
+        self.name, self.ring_net, self.well, self.strips = name, ring_net, well, strips
+
+    def draw(self, layout):
+        cv = Canvas(layout, self.name)
+        inset = RING + RING_MARGIN
+        y = inset
+        lanes, boxes = [], []
+        for strip in reversed(self.strips):
+            # draw once to find the height below the diffusion, then in place
+            probe = Canvas(layout, "probe")
+            box, _ = draw_strip(probe, 0, 0, strip)
+            layout.delete_cell(probe.cell.cell_index())
+            box, strip_lanes = draw_strip(cv, inset + 0.13, y - box[1], strip)
+            boxes.append(box)
+            lanes += [lane + (len(boxes),) for lane in strip_lanes]
+            y = box[3] + STRIP_GAP
+        right = max(box[2] for box in boxes) + RING_MARGIN + RING
+        top = y - STRIP_GAP + RING_MARGIN + RING
+        lanes += [lane + ("ring",) for lane in draw_ring(cv, (0, 0, right, top), self.ring_net, self.well)]
+        if self.well:
+            cv.rect("nwell", -0.3, -0.3, right + 0.3, top + 0.3)
+        return cv.cell, (-0.3 if self.well else -0.125, -0.3 if self.well else -0.125,
+                         right + (0.3 if self.well else 0.125), top + (0.3 if self.well else 0.125)), lanes
+
+
+class Mim:
+    """One MIM capacitor; both plates come out on the left through via stacks."""
+
+    def __init__(self, name):
+        self.name = name
+
+    def draw(self, layout):
+        cv = Canvas(layout, self.name)
+        _, width, _, length, (top_net, bottom_net) = DEVICES[self.name]
+        cx, cy = 3.0, 0.8
+        cx1, cy1 = cx + width, cy + length
+        cv.rect("capm", cx, cy, cx1, cy1)
+        cv.rect("met3", cx - 1.6, cy - 0.14, cx1 + 0.14, cy1 + 0.14)
+        # top plate
+        cv.rect("met4", cx + 0.3, cy + 0.3, cx1 - 0.3, cy1 - 0.3)
+        for xc in spread(cx + 0.5, cx1 - 0.5, 0.2, 2.0):
+            for yc in spread(cy + 0.5, cy1 - 0.5, 0.2, 2.0):
+                via3(cv, xc, yc)
+        top_y = cy1 - 0.8
+        cv.rect("met4", 0.1, top_y - 0.3, cx + 0.4, top_y + 0.3)
+        # bottom plate
+        bottom_y = cy + 0.5
+        ys = spread(cy + 0.2, cy + length * 0.4, 0.2, 0.8)
+        for yc in ys:
+            via3(cv, cx - 0.9, yc)
+        cv.rect("met4", cx - 1.3, ys[0] - 0.3, cx - 0.5, ys[-1] + 0.3)
+        cv.rect("met4", 0.1, bottom_y - 0.3, cx - 0.5, bottom_y + 0.3)
+        lanes = []
+        for net, y in ((top_net, top_y), (bottom_net, bottom_y)):
+            via3(cv, 0.4, y)
+            cv.rect("met3", 0.1, y - 0.3, 0.7, y + 0.3)
+            via2(cv, 0.4, y)
+            cv.rect("met2", 0.0, y - 0.2, 0.7, y + 0.2)
+            lanes.append((net, y, 0.0, 0.7, "plate"))
+        return cv.cell, (0.0, 0.0, cx1 + 0.14, cy1 + 0.8), lanes
+
+
+class Resistor:
+    """A poly resistor drawn along x; the far head comes back on a lane above the body."""
+
+    def __init__(self, name):
+        self.name = name
+
+    def draw(self, layout):
+        cv = Canvas(layout, self.name)
+        _, width, _, length, (near_net, far_net) = DEVICES[self.name]
+        x0, y0 = 1.0, 0.3
+        head = 0.6
+        x1 = x0 + 2 * head + length
+        y1 = y0 + width
+        cv.rect("poly", x0, y0, x1, y1)
+        cv.rect("polyres", x0 + head, y0, x1 - head, y1)
+        ys = spread(y0 + 0.05, y1 - 0.05, 0.17, 0.36)
+        lanes = []
+        for xc, net, lane_y in ((x0 + 0.3, near_net, (y0 + y1) / 2), (x1 - 0.3, far_net, y1 + 0.8)):
+            for yc in ys:
+                licon(cv, xc, yc)
+                mcon(cv, xc, yc)
+            cv.rect("npc", xc - 0.185, ys[0] - 0.185, xc + 0.185, ys[-1] + 0.185)
+            cv.rect("li", xc - 0.165, ys[0] - 0.085, xc + 0.165, ys[-1] + 0.085)
+            cv.rect("met1", xc - 0.145, ys[0] - 0.145, xc + 0.145, max(ys[-1] + 0.145, lane_y + 0.2))
+            via1(cv, xc, lane_y)
+            cv.rect("met2", 0.0, lane_y - 0.2, xc + 0.2, lane_y + 0.2)
+            lanes.append((net, snap(lane_y), 0.0, xc + 0.2, "head"))
+        return cv.cell, (0.0, 0.0, x1 + 0.3, y1 + 1.3), lanes
+
+
+# floorplan
+def pair_row(flip):
+    each = rows("xinp", 2)
+    return [dummy("tail"), interleave("xinp", "xinn", each, flip), dummy("tail")]
+
+
+def tail_row():
+    return [fingers("xtail", rows("xtail", 2))]
+
+
+COLUMNS = [
+    # input stage: tail, pair in its own well, sinks and NMOS cascodes
+    ("right", [
+        Group("tail", "vdd", True, [tail_row(), tail_row()]),
+        Group("pair", "tail", True, [pair_row(False), pair_row(True)]),
+        Group("sinks", "vss", False, [
+            [interleave("xsinkp", "xsinkn", rows("xsinkp", 2))],
+            [interleave("xsinkp", "xsinkn", rows("xsinkp", 2), flip=True)],
+            [fingers("xncasp"), mirrored(fingers("xncasn"))],
+        ]),
+    ]),
+    # loads, cascodes, output sources with their replicas, drivers and the sense pairs
+    ("right", [
+        Group("pmos", "vdd", True, [
+            [interleave("xloadp", "xloadn", rows("xloadp", 2)), fingers("xcmdiode")],
+            [interleave("xloadp", "xloadn", rows("xloadp", 2), flip=True), fingers("xrsrc")],
+            [fingers("xpcasp"), mirrored(fingers("xpcasn"))],
+            [interleave("xsrcp", "xsrcn", rows("xsrcp", 2)), fingers("xrefd")],
+            [interleave("xsrcp", "xsrcn", rows("xsrcp", 2), flip=True)],
+        ]),
+        Group("nmos", "vss", False, [
+            [interleave("xdrvp", "xdrvn", DEVICES["xdrvp"][2]),
+             fingers("xrefp"), fingers("xrefn", start="d"), fingers("xrdrv")],
+            [fingers("xsensep", start="d"), fingers("xsenserp"), fingers("xsensern", start="d"), fingers("xsensen")],
+            [fingers("xsenstp"), fingers("xsenstn")],
+        ]),
+    ]),
+    # CMFB switches and capacitors, then the Miller capacitors with their resistors
+    ("left", [
+        Group("cmfb_pmos", "vdd", True, [[
+            fingers("xs2a_p"), fingers("xs1a_p", start="d"), fingers("xs1b_p"), fingers("xs2b_p", start="d"),
+            fingers("xs2c_p"), fingers("xs1c_p", start="d"), fingers("xs1d_p"), fingers("xs2d_p", start="d")]]),
+        Group("cmfb_nmos", "vss", False, [[
+            fingers("xs2a_n"), fingers("xs1a_n", start="d"), fingers("xs1b_n"), fingers("xs2b_n", start="d"),
+            fingers("xs2c_n"), fingers("xs1c_n", start="d"), fingers("xs1d_n"), fingers("xs2d_n", start="d")]]),
+        Mim("xcsp"), Mim("xcsn"), Mim("xcrp"), Mim("xcrn"),
+        Resistor("xzp"), Mim("xccp"), Resistor("xzn"), Mim("xccn"),
+    ]),
+]
+ITEM_GAP = 2.0
+CHANNEL_GAP = 1.0
+MIM_CLEARANCE = 2.0
+
+
+def width_of(net):
+    return 1.0 if net in SUPPLIES else 0.4
+
+
+def vias(cv, cut, x, y, width):
+    for offset in ((-0.25, 0.25) if width > 0.9 else (0.0,)):
+        cut(cv, x + offset, y)
+
+
+def build():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = Canvas(layout, "docara_core")
+
+    # draw every item at its own origin
+    columns = []
+    for side, items in COLUMNS:
+        columns.append((side, [(item,) + item.draw(layout) for item in items]))
+
+    # a lane leaves its item when its net has lanes elsewhere or is a port
+    owners = {}
+    for _, drawn in columns:
+        for item, _, _, lanes in drawn:
+            for net, _, _, _, origin in lanes:
+                owners.setdefault(net, set()).add((item.name, origin))
+    leaving = {net for net, found in owners.items() if len(found) > 1 or net in PORTS}
+    channel_nets = [list(dict.fromkeys(lane[0] for _, _, _, lanes in drawn for lane in lanes if lane[0] in leaving))
+                    for _, drawn in columns]
+
+    # x: column, its channel on the lane side
+    x = 0.0
+    trunk_x = []          # per column: {net: centre}
+    column_x = []
+    for (side, drawn), nets in zip(columns, channel_nets):
+        width = max(box[2] - box[0] for _, _, box, _ in drawn)
+        centres = {}
+        if side == "right":
+            column_x.append(x)
+            x += width + CHANNEL_GAP
+        for net in nets:
+            centres[net] = snap(x + width_of(net) / 2)
+            x += width_of(net) + TRUNK_GAP
+        if side == "left":
+            x += MIM_CLEARANCE - TRUNK_GAP
+            column_x.append(x)
+            x += width
+        x += CHANNEL_GAP
+        trunk_x.append(centres)
+
+    # y: items bottom up, columns aligned at the bottom
+    spans = {}            # (column, net): [low, high]
+    for index, (side, drawn) in enumerate(columns):
+        y = 0.0
+        for item, cell, box, lanes in reversed(drawn):
+            dx = column_x[index] - box[0]
+            dy = y - box[1]
+            top.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(dx), snap(dy)))))
+            for net, lane_y, lane_x0, lane_x1, _ in lanes:
+                if net not in leaving:
+                    continue
+                lane_y = snap(lane_y + dy)
+                centre = trunk_x[index][net]
+                half = width_of(net) / 2
+                if side == "right":
+                    top.rect("met2", lane_x1 + dx, lane_y - 0.2, centre + half, lane_y + 0.2)
+                else:
+                    top.rect("met2", centre - half, lane_y - 0.2, lane_x0 + dx, lane_y + 0.2)
+                vias(top, via2, centre, lane_y, width_of(net))
+                span = spans.setdefault((index, net), [lane_y, lane_y])
+                span[0], span[1] = min(span[0], lane_y), max(span[1], lane_y)
+            y += box[3] - box[1] + ITEM_GAP
+    height = max(spans[key][1] for key in spans)
+
+    # met4 tracks join a net's trunks across channels
+    shared = [net for net in leaving if sum(net in centres for centres in trunk_x) > 1]
+    shared.sort(key=lambda net: (net not in SUPPLIES, net))
+    track_y = snap(height * 0.4)
+    for net in shared:
+        track_y += width_of(net) / 2
+        xs = [centres[net] for centres in trunk_x if net in centres]
+        half = width_of(net) / 2
+        top.rect("met4", min(xs) - half, track_y - half, max(xs) + half, track_y + half)
+        for index, centres in enumerate(trunk_x):
+            if net in centres:
+                vias(top, via3, centres[net], track_y, width_of(net))
+                span = spans[(index, net)]
+                span[0], span[1] = min(span[0], track_y), max(span[1], track_y)
+        track_y += half + TRACK_GAP
+
+    # trunks and port labels
+    labelled = set()
+    for (index, net), (low, high) in sorted(spans.items()):
+        centre, half = trunk_x[index][net], width_of(net) / 2
+        top.rect("met3", centre - half, low - 0.3, centre + half, high + 0.3)
+        if net in PORTS and net not in labelled:
+            top.label("met3_label", centre, (low + high) / 2, net)
+            labelled.add(net)
+    missing = set(PORTS) - labelled
+    assert not missing, f"ports without a trunk: {missing}"
+    return layout, top
+
+
+def main():
+    layout, top = build()
+    top.cell.flatten(True)
+    for cell in [cell for cell in layout.each_cell() if cell.name != "docara_core"]:
+        layout.delete_cell(cell.cell_index())
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write("build/gds/docara_core.gds")
+    box = top.cell.dbbox()
+    print(f"docara_core: {box.width():.2f} x {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main()
