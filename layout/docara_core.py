@@ -64,6 +64,8 @@ DEVICES = {
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "cmfb", "ctrl", "cmsense", "cmload",
          "vbp", "vbpc", "vbnc", "vbn", "phi1", "phi1b", "phi2", "phi2b", "vcm"]
 SUPPLIES = {"vdd", "vss", "tail"}
+PAIRS = [("outp", "outn"), ("zp", "zn"), ("firstp", "firstn"), ("loadp", "loadn"), ("foldp", "foldn"),
+         ("inp", "inn"), ("sensetp", "sensetn"), ("crpo", "crno"), ("crpc", "crnc")]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
@@ -155,24 +157,38 @@ def mirrored(segment):
     return Segment(segment.gates[::-1], segment.sds[::-1])
 
 
-def interleave(first, second, each, flip=False):
-    """Two devices on one source in two-finger units, ABBA order; an odd finger goes to each end."""
+def abba(fingers_each, flip=False):
+    """ABBA order for two devices of fingers_each fingers in two-finger units; an odd finger of
+    each goes to the row ends."""
+    order = ("ABBA" * fingers_each)[: 2 * (fingers_each // 2)]
     if flip:
-        first, second = second, first
-    nets = {name: DEVICES[name][4] for name in (first, second)}
-    source = nets[first][2]
-    assert source == nets[second][2], f"{first} and {second} do not share a source"
+        order = order.translate(str.maketrans("AB", "BA"))
+    return order, fingers_each % 2 == 1
+
+
+def interleave(first, second, order, ends=False):
+    """Two devices on one source, one letter of order (A first, B second) a two-finger unit.
+    With ends, one more finger of A starts the row and one of B ends it."""
+    nets = {"A": DEVICES[first][4], "B": DEVICES[second][4]}
+    names = {"A": first, "B": second}
+    source = nets["A"][2]
+    assert source == nets["B"][2], f"{first} and {second} do not share a source"
     gates, sds = [], [source]
-    if each % 2:
-        gates, sds = [(nets[first][1], first)], [nets[first][0], source]
-    for letter in ("ABBA" * each)[: 2 * (each // 2)]:
-        name = first if letter == "A" else second
-        gates += [(nets[name][1], name)] * 2
-        sds += [nets[name][0], source]
-    if each % 2:
-        gates.append((nets[second][1], second))
-        sds.append(nets[second][0])
+    if ends:
+        gates, sds = [(nets["A"][1], first)], [nets["A"][0], source]
+    for letter in order:
+        gates += [(nets[letter][1], names[letter])] * 2
+        sds += [nets[letter][0], source]
+    if ends:
+        gates.append((nets["B"][1], second))
+        sds.append(nets["B"][0])
     return Segment(gates, sds)
+
+
+def matched(first, second, rows_of, row):
+    """Row number row of two interleaved devices split over rows_of rows, flipped on odd rows."""
+    order, ends = abba(rows(first, rows_of), flip=row % 2 == 1)
+    return interleave(first, second, order, ends)
 
 
 def dummy(net):
@@ -183,6 +199,17 @@ def rows(name, count):
     nf = DEVICES[name][2]
     assert nf % count == 0, f"{name}: {nf} fingers do not split into {count} rows"
     return nf // count
+
+
+def ordered(nets):
+    """Channel order: the p sides, vss, single nets, vdd, then the n sides mirrored, so that every
+    single net sees the two halves of a pair alike and the supplies shield it."""
+    nets = set(nets)
+    positive = [p for p, n in PAIRS if p in nets]
+    negative = [n for p, n in PAIRS if n in nets][::-1]
+    single = sorted(nets - set(positive) - set(negative) - {"vss", "vdd"})
+    return positive + [net for net in ("vss",) if net in nets] + single + \
+        [net for net in ("vdd",) if net in nets] + negative
 
 
 # one strip of fingers with a common width and length
@@ -203,8 +230,8 @@ def draw_strip(cv, x0, y0, segments):
         else:
             islands.append(segment)
 
-    sd_nets = list(dict.fromkeys(net for island in islands for net in island.sds))
-    gate_nets = list(dict.fromkeys(net for island in islands for net, _ in island.gates))
+    sd_nets = ordered(net for island in islands for net in island.sds)
+    gate_nets = ordered(net for island in islands for net, _ in island.gates)
     over = (len(sd_nets) - 1) * LANE <= width - 0.9
     sd_lane = {net: (y0 + 0.5 + index * LANE) if over else (y0 - 0.65 - index * LANE)
                for index, net in enumerate(sd_nets)}
@@ -399,9 +426,14 @@ class Resistor:
 
 
 # floorplan
-def pair_row(flip):
-    each = rows("xinp", 2)
-    return [dummy("tail"), interleave("xinp", "xinn", each, flip), dummy("tail")]
+
+# input pair rows, first on top; a letter is a two-finger unit (A xinp, B xinn), so the letters
+# must change with the pair's finger count
+PAIR_ORDER = ("ABBA", "BAAB")
+
+
+def pair_row(order):
+    return [dummy("tail"), interleave("xinp", "xinn", order), dummy("tail")]
 
 
 def tail_row():
@@ -412,24 +444,24 @@ COLUMNS = [
     # input stage: tail, pair in its own well, sinks and NMOS cascodes
     ("right", [
         Group("tail", "vdd", True, [tail_row(), tail_row()]),
-        Group("pair", "tail", True, [pair_row(False), pair_row(True)]),
+        Group("pair", "tail", True, [pair_row(order) for order in PAIR_ORDER]),
         Group("sinks", "vss", False, [
-            [interleave("xsinkp", "xsinkn", rows("xsinkp", 2))],
-            [interleave("xsinkp", "xsinkn", rows("xsinkp", 2), flip=True)],
+            [matched("xsinkp", "xsinkn", 2, 0)],
+            [matched("xsinkp", "xsinkn", 2, 1)],
             [fingers("xncasp"), mirrored(fingers("xncasn"))],
         ]),
     ]),
     # loads, cascodes, output sources with their replicas, drivers and the sense pairs
     ("right", [
         Group("pmos", "vdd", True, [
-            [interleave("xloadp", "xloadn", rows("xloadp", 2)), fingers("xcmdiode")],
-            [interleave("xloadp", "xloadn", rows("xloadp", 2), flip=True), fingers("xrsrc")],
+            [matched("xloadp", "xloadn", 2, 0), fingers("xcmdiode")],
+            [matched("xloadp", "xloadn", 2, 1), fingers("xrsrc")],
             [fingers("xpcasp"), mirrored(fingers("xpcasn"))],
-            [interleave("xsrcp", "xsrcn", rows("xsrcp", 2)), fingers("xrefd")],
-            [interleave("xsrcp", "xsrcn", rows("xsrcp", 2), flip=True)],
+            [matched("xsrcp", "xsrcn", 2, 0), fingers("xrefd")],
+            [matched("xsrcp", "xsrcn", 2, 1)],
         ]),
         Group("nmos", "vss", False, [
-            [interleave("xdrvp", "xdrvn", DEVICES["xdrvp"][2]),
+            [matched("xdrvp", "xdrvn", 1, 0),
              fingers("xrefp"), fingers("xrefn", start="d"), fingers("xrdrv")],
             [fingers("xsensep", start="d"), fingers("xsenserp"), fingers("xsensern", start="d"), fingers("xsensen")],
             [fingers("xsenstp"), fingers("xsenstn")],
@@ -478,7 +510,7 @@ def build():
             for net, _, _, _, origin in lanes:
                 owners.setdefault(net, set()).add((item.name, origin))
     leaving = {net for net, found in owners.items() if len(found) > 1 or net in PORTS}
-    channel_nets = [list(dict.fromkeys(lane[0] for _, _, _, lanes in drawn for lane in lanes if lane[0] in leaving))
+    channel_nets = [ordered(lane[0] for _, _, _, lanes in drawn for lane in lanes if lane[0] in leaving)
                     for _, drawn in columns]
 
     # x: column, its channel on the lane side
@@ -526,8 +558,7 @@ def build():
     height = max(spans[key][1] for key in spans)
 
     # met4 tracks join a net's trunks across channels
-    shared = [net for net in leaving if sum(net in centres for centres in trunk_x) > 1]
-    shared.sort(key=lambda net: (net not in SUPPLIES, net))
+    shared = ordered(net for net in leaving if sum(net in centres for centres in trunk_x) > 1)
     track_y = snap(height * 0.4)
     for net in shared:
         track_y += width_of(net) / 2
