@@ -6,7 +6,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 
 PYTHON_EXE ?= python3
 
-.PHONY: typical blocks test bench-tests signoff caps gds layout-png
+.PHONY: typical blocks test bench-tests signoff caps gds layout-png signoff-core
 
 # the whole stage at tt on the schematic, no mismatch
 typical:
@@ -34,6 +34,10 @@ caps:
 # the drawn core, written to build/gds (never committed)
 gds:
 	$(PYTHON_EXE) layout/docara_core.py
+
+# DRC, LVS, extraction and the phase-margin row of the drawn core
+signoff-core: gds
+	$(SIGNOFF) run signoff/docara_core.toml
 
 # the layout picture in doc/
 layout-png: gds

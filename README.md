@@ -55,9 +55,10 @@ loop. An input must be steady from the falling clk edge to the rising one.
 
 ## Results
 
-Figures come from the schematic, with estimated wire loads; nothing is drawn
-or extracted yet. All of them are from one `signoff run signoff/docara.toml`
-on the committed design: the tt column is its nominal run at tt (1.8 V, 27 C,
+Figures come from the schematic, with estimated wire loads. Only the core
+(docara_core) is drawn so far, and its extracted netlist is not in these
+benches yet (doc/layout.rst gives its own results). All of them are from one
+`signoff run signoff/docara.toml` on the committed design: the tt column is its nominal run at tt (1.8 V, 27 C,
 no mismatch), which `make typical` prints too, the worst corner is the worst of
 tt, ss_hot, ss_cold and ff_cold, and the mismatch rows give the statistic over
 the fixed seeds.
@@ -110,4 +111,5 @@ signoff/pending lists each open item with its reason.
 | benches/ | ngspice decks, one a bench; stage.inc and held.inc place the stage in its testbench |
 | tests/ | tests of the bench measurements against ideal stand-ins with known answers (tests/cases/) |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | error budget, design review and design notes |
+| layout/ | the klayout.db script that draws docara_core, and the script of its picture |
+| doc/ | error budget, design review, design notes and the layout of docara_core |
