@@ -1,6 +1,5 @@
 # Docara core layout: docara_ota with docara_cmfb, drawn from layers in klayout.db
 import os
-import sys
 
 import klayout.db as db
 
@@ -84,6 +83,9 @@ RING_MARGIN = 0.8
 RING = 0.5
 TRUNK_GAP = 0.4
 TRACK_GAP = 0.4
+ITEM_GAP = 2.0
+CHANNEL_GAP = 1.0
+MIM_CLEARANCE = 2.0      # channel met3 to the first MIM column, above the 1.34 um of capm.11
 
 
 def snap(value):
@@ -141,9 +143,9 @@ def via3(cv, x, y):
 
 # finger sequences
 class Segment:
-    def __init__(self, gates, drains):
-        self.gates = gates          # [(gate net, device)] one a finger
-        self.sds = drains           # source/drain nets, one more than fingers
+    def __init__(self, gates, sds):
+        self.gates = gates          # [(gate net, device)], one a finger
+        self.sds = sds              # source and drain nets, one more than the fingers
 
 
 def fingers(name, count=None, start="s"):
@@ -157,13 +159,10 @@ def mirrored(segment):
     return Segment(segment.gates[::-1], segment.sds[::-1])
 
 
-def abba(fingers_each, flip=False):
+def abba(fingers_each):
     """ABBA order for two devices of fingers_each fingers in two-finger units; an odd finger of
     each goes to the row ends."""
-    order = ("ABBA" * fingers_each)[: 2 * (fingers_each // 2)]
-    if flip:
-        order = order.translate(str.maketrans("AB", "BA"))
-    return order, fingers_each % 2 == 1
+    return ("ABBA" * fingers_each)[: 2 * (fingers_each // 2)], fingers_each % 2 == 1
 
 
 def interleave(first, second, order, ends=False):
@@ -187,7 +186,9 @@ def interleave(first, second, order, ends=False):
 
 def matched(first, second, rows_of, row):
     """Row number row of two interleaved devices split over rows_of rows, flipped on odd rows."""
-    order, ends = abba(rows(first, rows_of), flip=row % 2 == 1)
+    order, ends = abba(rows(first, rows_of))
+    if row % 2:
+        first, second = second, first
     return interleave(first, second, order, ends)
 
 
@@ -354,8 +355,8 @@ class Group:
         lanes += [lane + ("ring",) for lane in draw_ring(cv, (0, 0, right, top), self.ring_net, self.well)]
         if self.well:
             cv.rect("nwell", -0.3, -0.3, right + 0.3, top + 0.3)
-        return cv.cell, (-0.3 if self.well else -0.125, -0.3 if self.well else -0.125,
-                         right + (0.3 if self.well else 0.125), top + (0.3 if self.well else 0.125)), lanes
+        margin = 0.3 if self.well else 0.125
+        return cv.cell, (-margin, -margin, right + margin, top + margin), lanes
 
 
 class Mim:
@@ -479,11 +480,6 @@ COLUMNS = [
         Resistor("xzp"), Mim("xccp"), Resistor("xzn"), Mim("xccn"),
     ]),
 ]
-ITEM_GAP = 2.0
-CHANNEL_GAP = 1.0
-MIM_CLEARANCE = 2.0
-
-
 def width_of(net):
     return 1.0 if net in SUPPLIES else 0.4
 

@@ -58,10 +58,10 @@ loop. An input must be steady from the falling clk edge to the rising one.
 Figures come from the schematic, with estimated wire loads. Only the core
 (docara_core) is drawn so far, and its extracted netlist is not in these
 benches yet (doc/layout.rst gives its own results). All of them are from one
-`signoff run signoff/docara.toml` on the committed design: the tt column is its nominal run at tt (1.8 V, 27 C,
-no mismatch), which `make typical` prints too, the worst corner is the worst of
-tt, ss_hot, ss_cold and ff_cold, and the mismatch rows give the statistic over
-the fixed seeds.
+`signoff run signoff/docara.toml` on the committed design: the tt column is
+its nominal run at tt (1.8 V, 27 C, no mismatch), which `make typical` prints
+too, the worst corner is the worst of tt, ss_hot, ss_cold and ff_cold, and the
+mismatch rows give the statistic over the fixed seeds.
 
 | Row | Limit | tt | Worst | Run |
 |---|---|---|---|---|
