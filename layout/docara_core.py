@@ -30,13 +30,14 @@ DEVICES = {
     "xrefd": ("pfet_lvt", 20.0, 3, 1.0, ("cmref", "cmref", "vdd", "vdd")),
     "xrsrc": ("pfet_lvt", 10.0, 3, 1.0, ("replica", "vbp", "vdd", "vdd")),
     "xrdrv": ("nfet", 10.0, 1, 0.5, ("replica", "replica", "vss", "vss")),
-    "xsensep": ("nfet_lvt", 10.0, 1, 0.5, ("vdd", "firstp", "sensetp", "vss")),
+    "xsensep": ("nfet_lvt", 10.0, 1, 0.5, ("senseside", "firstp", "sensetp", "vss")),
     "xsenserp": ("nfet_lvt", 10.0, 1, 0.5, ("cmsense", "replica", "sensetp", "vss")),
-    "xsensen": ("nfet_lvt", 10.0, 1, 0.5, ("vdd", "firstn", "sensetn", "vss")),
+    "xsensen": ("nfet_lvt", 10.0, 1, 0.5, ("senseside", "firstn", "sensetn", "vss")),
     "xsensern": ("nfet_lvt", 10.0, 1, 0.5, ("cmsense", "replica", "sensetn", "vss")),
     "xsenstp": ("nfet", 10.0, 2, 1.0, ("sensetp", "vbn", "vss", "vss")),
     "xsenstn": ("nfet", 10.0, 2, 1.0, ("sensetn", "vbn", "vss", "vss")),
     "xcmdiode": ("pfet_lvt", 10.0, 2, 1.0, ("cmsense", "cmsense", "vdd", "vdd")),
+    "xsidediode": ("pfet_lvt", 10.0, 2, 1.0, ("senseside", "senseside", "vdd", "vdd")),
     # docara_cmfb
     "xcsp": ("mim", 10.0, 1, 10.0, ("outp", "cmfb")),
     "xcsn": ("mim", 10.0, 1, 10.0, ("outn", "cmfb")),
@@ -455,7 +456,7 @@ COLUMNS = [
     # loads, cascodes, output sources with their replicas, drivers and the sense pairs
     ("right", [
         Group("pmos", "vdd", True, [
-            [matched("xloadp", "xloadn", 2, 0), fingers("xcmdiode")],
+            [matched("xloadp", "xloadn", 2, 0), fingers("xcmdiode"), fingers("xsidediode")],
             [matched("xloadp", "xloadn", 2, 1), fingers("xrsrc")],
             [fingers("xpcasp"), mirrored(fingers("xpcasn"))],
             [matched("xsrcp", "xsrcn", 2, 0), fingers("xrefd")],
