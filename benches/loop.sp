@@ -22,10 +22,12 @@ foreach index 1 2 3 4
   + * (abs(v(ap) - v(va)) lt 20m) * (abs(v(an) - v(va)) lt 20m)
   set op_ok = $&check
 
-  * differential loops inject in antiphase on both sides of node A
+  * Differential loops inject in antiphase on both sides of node A and read half the
+  * difference, so common mode that a drawn asymmetry makes stays out of the figure.
   set vprobes = ( vprobep vproben )
   set iprobes = ( iprobep iproben )
   set node = ap
+  set other = an
   if $index eq 2
     set vprobes = ( vprobecm )
     set iprobes = ( iprobecm )
@@ -45,6 +47,10 @@ foreach index 1 2 3 4
   ac dec 20 1k 10g
   let fb_volt1 = v($node)
   let probe_cur1 = i($vprobes[1])
+  if $#vprobes eq 2
+    let fb_volt1 = (v($node) - v($other))/2
+    let probe_cur1 = (i($vprobes[1]) - i($vprobes[2]))/2
+  end
   set voltage_run = $curplot
   alter $vprobes[1] acmag=0
   if $#vprobes eq 2
@@ -59,6 +65,10 @@ foreach index 1 2 3 4
   ac dec 20 1k 10g
   let fb_volt2 = v($node)
   let probe_cur2 = i($vprobes[1])
+  if $#vprobes eq 2
+    let fb_volt2 = (v($node) - v($other))/2
+    let probe_cur2 = (i($vprobes[1]) - i($vprobes[2]))/2
+  end
   let fb_volt1 = {$voltage_run}.fb_volt1
   let probe_cur1 = {$voltage_run}.probe_cur1
   alter $iprobes[1] acmag=0

@@ -40,8 +40,8 @@ xsrcn outn ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=69.6 as=6
 * corner, so its zero stays in the left half plane
 xzp firstn zp sky130_fd_pr__res_generic_po w=1 l=8
 xzn firstp zn sky130_fd_pr__res_generic_po w=1 l=8
-xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 
 * CMFB reference: one driver finger on each first-stage output into three source
 * fingers. The CMFB then holds the sources where they carry what the drivers draw at
