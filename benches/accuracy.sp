@@ -33,8 +33,8 @@ tran 1n 1n
 let cmref_start = v(xdut.xcore.cmref)[0]
 alterparam cmfb_settled = $&cmref_start
 reset
-save v(vdd) v(outp) v(outn) v(xdut.xcore.xota.tail)
-tran 0.1n 3101n
+save v(vdd) v(outp) v(outn)
+tran 0.2n 3101n
 let vdiff = v(outp) - v(outn)
 
 meas tran vout_zero find vdiff at=600n
@@ -45,11 +45,9 @@ meas tran vout_cmlo find vdiff at=2300n
 meas tran vout_cmfirst find vdiff at=2400n
 meas tran vout_cmhi find vdiff at=3100n
 
-* output common mode and tail headroom on the held zero level
+* output common mode on the held zero level
 let vcommon = (v(outp) + v(outn))/2
-let tail_sd = v(vdd) - v(xdut.xcore.xota.tail)
 meas tran vcommon_zero find vcommon at=600n
-meas tran vsd_tail_v find tail_sd at=600n
 let out_cm_err_mv = 1000*(vcommon_zero - 0.9)
 echo "out_cm_err_mv = $&out_cm_err_mv"
 

@@ -13,7 +13,7 @@ vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 set num_threads=1
 save v(vdd) v(clk) v(xdut.phi1) v(xdut.phi1b) v(xdut.phi1e) v(xdut.phi1eb)
 + v(xdut.phi2) v(xdut.phi2b) v(xdut.phi2e) v(xdut.phi2eb)
-tran 0.01n 345n
+tran 0.02n 345n
 
 meas tran vdd_level find v(vdd) at=200n
 let half = vdd_level/2

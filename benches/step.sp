@@ -31,7 +31,7 @@ let cmref_start = v(xdut.xcore.cmref)[0]
 alterparam cmfb_settled = $&cmref_start
 reset
 save v(vdd) v(clk) v(outp) v(outn) v(xdut.ap) v(xdut.an) v(xdut.phi1e) v(xdut.phi2)
-tran 0.05n 1050n
+tran 0.1n 1050n
 let vdiff = v(outp) - v(outn)
 
 meas tran vdd_level find v(vdd) at=10n

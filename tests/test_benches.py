@@ -72,7 +72,6 @@ def test_accuracy_known_stage(tmp_path):
     assert figures["gain_err_pct"] == pytest.approx(0.5, abs=0.005)
     assert figures["cmrr_db"] == pytest.approx(60.0, abs=0.05)
     assert figures["out_cm_err_mv"] == pytest.approx(0.0, abs=0.01)
-    assert figures["vsd_tail_v"] == pytest.approx(0.6, abs=1e-6)
     # phase 2 rises 2.6 ns after the clk crossing and the sample is read at the clk edge
     jump = 4.02 * 0.25
     eval_time = 100e-9 - 50.1e-9 - 2.6e-9

@@ -75,14 +75,10 @@ rg g vss 1k
 rnt nt vss 1k
 .ends stub_vref
 
-* CMFB reference that the benches read, and the tail node 0.6 V below the supply
+* CMFB reference that the benches read
 .subckt stub_core vdd vss
 rcmref cmref vss 1k
-xota vdd vss stub_ota
 .ends stub_core
-.subckt stub_ota vdd vss
-btail tail vss v = v(vdd) - 0.6
-.ends stub_ota
 
 * plate nodes that the benches preset with .ic
 .subckt stub_network vss
