@@ -41,8 +41,8 @@ DEVICES = {
     # docara_cmfb
     "xcsp": ("mim", 10.0, 1, 10.0, ("outp", "cmfb")),
     "xcsn": ("mim", 10.0, 1, 10.0, ("outn", "cmfb")),
-    "xcrp": ("mim", 7.0, 1, 7.0, ("crpo", "crpc")),
-    "xcrn": ("mim", 7.0, 1, 7.0, ("crno", "crnc")),
+    "xcrp": ("mim", 10.0, 1, 10.0, ("crpo", "crpc")),
+    "xcrn": ("mim", 10.0, 1, 10.0, ("crno", "crnc")),
     "xs1a_n": ("nfet_lvt", 1.0, 1, 0.15, ("crpo", "phi1", "vcm", "vss")),
     "xs1a_p": ("pfet_lvt", 2.0, 1, 0.35, ("crpo", "phi1b", "vcm", "vdd")),
     "xs1b_n": ("nfet_lvt", 1.0, 1, 0.15, ("crno", "phi1", "vcm", "vss")),

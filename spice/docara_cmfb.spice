@@ -7,8 +7,8 @@ xcsp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * refresh capacitors, 100 fF each (7 x 7 um): half the sense value keeps the output kick small
-xcrp crpo crpc sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcrn crno crnc sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrp crpo crpc sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcrn crno crnc sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Phase 1: refresh capacitors to (vcm, cmref). Every switch is an lvt transmission gate
 * (NMOS 1/0.15, PMOS 2/0.35). With regular devices the output-side gates barely
