@@ -1,5 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/docara.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAGE_BENCHES := transfer step accuracy loop startup clocks noise
 BLOCK_BENCHES := ota pmos_lvt
 CORNERS := tt ss_hot ss_cold ff_cold
@@ -8,13 +9,13 @@ PYTHON_EXE ?= python3
 
 .PHONY: typical blocks test bench-tests signoff caps gds layout-png signoff-core
 
-# the whole stage at tt on the schematic, no mismatch
-typical:
+# the whole stage at tt with the extracted core, no mismatch
+typical: gds
 	@for bench in $(STAGE_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-# the block benches, which no row runs, at every corner
+# the block benches, which no row runs, at every corner (schematic OTA)
 blocks:
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
@@ -25,8 +26,9 @@ test: bench-tests signoff
 bench-tests:
 	python3 -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# every configuration in signoff/, each ending on its own verdict line
+signoff: gds
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 caps:
 	python3 spice/gen_caps.py
