@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 bibias vdd ibias i = 20u*tanh((v(vdd) - v(ibias))/50m)
 xbias vdd 0 ibias vbp vbpc vbnc vbn docara_bias
 xvref vdd 0 vcm va docara_vref
-.nodeset v(xvref.na)=0.7 v(xvref.nb)=0.7 v(xvref.g)=0.85 v(xvref.nt)=0.2 v(vcm)=0.9 v(va)=0.5
+.nodeset v(xvref.na)=0.7 v(xvref.nb)=0.7 v(xvref.g)=0.85 v(xvref.xamp.nt)=0.2 v(vcm)=0.9 v(va)=0.5
 
 * phase lines held in evaluation, or in sampling once a deck sets sampling=1
 .param sampling=0

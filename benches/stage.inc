@@ -20,5 +20,5 @@ xdut vdd 0 inp inn outp outn clk ibias docara
 * The reference has a second, unstable DC solution with its amplifier tail collapsed,
 * which the operating point can land on under mismatch. Start the solver near the
 * working state.
-.nodeset v(xdut.xvref.na)=0.7 v(xdut.xvref.nb)=0.7 v(xdut.xvref.g)=0.85 v(xdut.xvref.nt)=0.2
+.nodeset v(xdut.xvref.na)=0.7 v(xdut.xvref.nb)=0.7 v(xdut.xvref.g)=0.85 v(xdut.xvref.xamp.nt)=0.2
 + v(xdut.vcm)=0.9 v(xdut.va)=0.5

@@ -1,21 +1,74 @@
 * docara_vref: current-mode bandgap for vcm = 0.9 V and va = 0.5 V
-.subckt docara_vref vdd vss vcm va
 
-* core mirror; lvt because a regular pfet needs 1.35 V of |Vgs| at ss_cold,
-* and 20/20 keeps XM1-XM2 mismatch low (1 % here moves vcm by 14 mV)
-XM1 na g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2 nb g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* error amplifier, kept apart so that the vref_loop bench can open the loop at g
+.subckt docara_vref_amp vdd vss na nb g nbias
 
-* output copy, 6 x 8.1/10 = 4.86 units, trimmed by width so vcm centres on 0.9 V
-XM3A vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.1 l=10 ad=2.349 as=2.349 pd=16.78 ps=16.78
-XM3B vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.1 l=10 ad=2.349 as=2.349 pd=16.78 ps=16.78
-XM3C vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.1 l=10 ad=2.349 as=2.349 pd=16.78 ps=16.78
-XM3D vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.1 l=10 ad=2.349 as=2.349 pd=16.78 ps=16.78
-XM3E vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.1 l=10 ad=2.349 as=2.349 pd=16.78 ps=16.78
-XM3F vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.1 l=10 ad=2.349 as=2.349 pd=16.78 ps=16.78
+* input pair, lvt because its common mode is VBE (0.55 V hot); weak inversion,
+* so its offset is the threshold mismatch, which reaches vcm about 8 times
+XMN1 nd nb nt vss sky130_fd_pr__nfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMN2 g na nt vss sky130_fd_pr__nfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
-* amplifier bias copy, half a unit
-XM4 nbias g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* loads, one 20/20 column each, at the mirror's current density and length,
+* so g rests where the mirror needs it at every corner
+XMP1A nds nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP1B nd nd nds vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP2A gs nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP2B g nd gs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* tail, 1 : 2 from the bias column; W/L = 2 leaves 0.15 V of Vdsat under a 0.55 V input
+XMB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT nt nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends docara_vref_amp
+
+* mirror, PNP core, output strings, start-up and decoupling
+.subckt docara_vref_core vdd vss vcm va g na nb nbias
+
+* Every mirror device is built from 20/20 lvt units, two in series per column, so
+* all copies share one length and one current density. A regular pfet needs 1.35 V
+* of |Vgs| at ss_cold. The core sides are two columns each (1% of mismatch between
+* them moves vcm by about 4 mV, and 1% between XM2 and XM3 by 9 mV).
+XM1A1 m1as g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1A2 na g m1as vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1B1 m1bs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1B2 na g m1bs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2A1 m2as g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2A2 nb g m2as vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2B1 m2bs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2B2 nb g m2bs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* output copy, 9.66 columns = 4.83 core units, trimmed by the last column's width
+* so vcm centres on 0.9 V across the corners
+XM3A1 m3as g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3A2 vcm g m3as vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3B1 m3bs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3B2 vcm g m3bs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3C1 m3cs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3C2 vcm g m3cs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3D1 m3ds g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3D2 vcm g m3ds vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3E1 m3es g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3E2 vcm g m3es vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3F1 m3fs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3F2 vcm g m3fs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3G1 m3gs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3G2 vcm g m3gs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3H1 m3hs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3H2 vcm g m3hs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3I1 m3is g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3I2 vcm g m3is vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3J1 m3js g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.15 l=20 ad=3.8135 as=3.8135 pd=26.88 ps=26.88
+XM3J2 vcm g m3js vdd sky130_fd_pr__pfet_01v8_lvt w=13.15 l=20 ad=3.8135 as=3.8135 pd=26.88 ps=26.88
+
+* amplifier bias, one column, half a core unit
+XM41 m4s g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM42 nbias g m4s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* g compensation, 4 x 40/20 lvt PMOS caps to vdd (about 27 pF), always inverted;
+* it moves the loop's crossover well below the amplifier's mirror pole
+XCG1 vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCG2 vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCG3 vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCG4 vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * PNPs, 1 : 8
 XQ1 vss vss na sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -70,9 +123,15 @@ XR1B18 nb17 nb18 vss sky130_fd_pr__res_high_po w=1 l=35
 XR1B19 nb18 nb19 vss sky130_fd_pr__res_high_po w=1 l=35
 XR1B20 nb19 vss vss sky130_fd_pr__res_high_po w=1 l=35
 
-* R0, 2 units
+* R0, two strings of 4 units in parallel for matching
 XR001 nb nr1 vss sky130_fd_pr__res_high_po w=1 l=35
-XR002 nr1 ne2 vss sky130_fd_pr__res_high_po w=1 l=35
+XR002 nr1 nr2 vss sky130_fd_pr__res_high_po w=1 l=35
+XR003 nr2 nr3 vss sky130_fd_pr__res_high_po w=1 l=35
+XR004 nr3 ne2 vss sky130_fd_pr__res_high_po w=1 l=35
+XR005 nb nr4 vss sky130_fd_pr__res_high_po w=1 l=35
+XR006 nr4 nr5 vss sky130_fd_pr__res_high_po w=1 l=35
+XR007 nr5 nr6 vss sky130_fd_pr__res_high_po w=1 l=35
+XR008 nr6 ne2 vss sky130_fd_pr__res_high_po w=1 l=35
 
 * output strings, three in parallel for about 34k at vcm;
 * 4 + 5 units each so va / vcm = 5 / 9 exactly
@@ -104,19 +163,6 @@ XR3CB03 ncb2 ncb3 vss sky130_fd_pr__res_high_po w=1 l=35
 XR3CB04 ncb3 ncb4 vss sky130_fd_pr__res_high_po w=1 l=35
 XR3CB05 ncb4 vss vss sky130_fd_pr__res_high_po w=1 l=35
 
-* amplifier input pair, lvt because its common mode is VBE (0.55 V hot);
-* 40/4 for offset, whose gain to vcm is 8.6
-XMN1 nd nb nt vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMN2 g na nt vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-
-* amplifier loads at the mirror's current density, so g rests where the mirror needs it
-XMP1 nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP2 g nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* tail, 1 : 2 from XM4, one unit current; W/L = 2 leaves 0.15 V of Vdsat under a 0.55 V input
-XMB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT nt nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
 * start-up
 * XMS1 leaks 0.7 to 2 uA into ns; 0.42/20 lvt because the 0.42/20 regular bin fails at ss_cold.
 * XMS2 pulls ns down once vcm is above an NMOS threshold, far above the 0.4 V that vcm
@@ -140,4 +186,9 @@ XCVA2 va vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVA3 va vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVA4 va vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVA5 va vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends docara_vref_core
+
+.subckt docara_vref vdd vss vcm va
+xamp vdd vss na nb g nbias docara_vref_amp
+xcore vdd vss vcm va g na nb nbias docara_vref_core
 .ends docara_vref
