@@ -8,67 +8,43 @@
 XMN1 nd nb nt vss sky130_fd_pr__nfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XMN2 g na nt vss sky130_fd_pr__nfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
-* loads, one 20/20 column each, at the mirror's current density and length,
-* so g rests where the mirror needs it at every corner
-XMP1A nds nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMP1B nd nd nds vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMP2A gs nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMP2B g nd gs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* loads at the mirror's current density, so g rests where the mirror needs it;
+* L = 10 keeps their pole at nd well above the loop's crossover
+XMP1 nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2 g nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* tail, 1 : 2 from the bias column; W/L = 2 leaves 0.15 V of Vdsat under a 0.55 V input
-XMB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT nt nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tail, 1 : 2 from the bias copy; W/L = 4 leaves 0.15 V of Vdsat under a 0.55 V input
+XMB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT nt nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends docara_vref_amp
 
 * mirror, PNP core, output strings, start-up and decoupling
 .subckt docara_vref_core vdd vss vcm va g na nb nbias
 
-* Every mirror device is built from 20/20 lvt units, two in series per column, so
-* all copies share one length and one current density. A regular pfet needs 1.35 V
-* of |Vgs| at ss_cold. The core sides are two columns each (1% of mismatch between
-* them moves vcm by about 4 mV, and 1% between XM2 and XM3 by 9 mV).
-XM1A1 m1as g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM1A2 na g m1as vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM1B1 m1bs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM1B2 na g m1bs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2A1 m2as g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2A2 nb g m2as vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2B1 m2bs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2B2 nb g m2bs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Every mirror device is a 20/20 lvt unit, so all copies share one length and one
+* current density. A regular pfet needs 1.35 V of |Vgs| at ss_cold. 1% of mismatch
+* between the core sides moves vcm by about 4 mV, and 1% between XM2 and XM3 by 9 mV.
+XM1 na g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2 nb g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* output copy, 9.66 columns = 4.83 core units, trimmed by the last column's width
-* so vcm centres on 0.9 V across the corners
-XM3A1 m3as g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3A2 vcm g m3as vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3B1 m3bs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3B2 vcm g m3bs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3C1 m3cs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3C2 vcm g m3cs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3D1 m3ds g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3D2 vcm g m3ds vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3E1 m3es g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3E2 vcm g m3es vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3F1 m3fs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3F2 vcm g m3fs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3G1 m3gs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3G2 vcm g m3gs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3H1 m3hs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3H2 vcm g m3hs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3I1 m3is g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3I2 vcm g m3is vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3J1 m3js g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.15 l=20 ad=3.8135 as=3.8135 pd=26.88 ps=26.88
-XM3J2 vcm g m3js vdd sky130_fd_pr__pfet_01v8_lvt w=13.15 l=20 ad=3.8135 as=3.8135 pd=26.88 ps=26.88
+* output copy, 4.83 units, trimmed by the last unit's width so vcm centres on 0.9 V
+XM3A vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3B vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3C vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3D vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3E vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.6 l=20 ad=4.814 as=4.814 pd=33.78 ps=33.78
 
-* amplifier bias, one column, half a core unit
-XM41 m4s g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM42 nbias g m4s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* amplifier bias, one unit
+XM4 nbias g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* g compensation, 4 x 40/20 lvt PMOS caps to vdd (about 27 pF), always inverted;
-* it moves the loop's crossover well below the amplifier's mirror pole
+* g compensation, lvt PMOS caps to vdd, always inverted (about 40 pF); they move
+* the crossover below the poles that the large input pair puts at na and nb
 XCG1 vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCG2 vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCG3 vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCG4 vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCG5 vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCG6 vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * PNPs, 1 : 8
 XQ1 vss vss na sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -167,10 +143,10 @@ XR3CB05 ncb4 vss vss sky130_fd_pr__res_high_po w=1 l=35
 * XMS1 leaks 0.7 to 2 uA into ns; 0.42/20 lvt because the 0.42/20 regular bin fails at ss_cold.
 * XMS2 pulls ns down once vcm is above an NMOS threshold, far above the 0.4 V that vcm
 * reaches in the state where the PNPs carry no current.
-* XMS3 is weak so that the kick does not drive vcm far past its final value.
+* XMS3 (1/4) must discharge about 65 pF at g; stronger, it drives vcm far past its final value.
 XMS1 ns vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS2 ns vcm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS3 g ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS3 g ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcm decoupling, 6 x 1.5 pF NMOS caps; 0.9 V keeps them inverted at every corner
 XCCM1 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -14,8 +14,11 @@ xvref 0 stub_vref
 rna na vss 1k
 rnb nb vss 1k
 rg g vss 1k
-rnt nt vss 1k
+xamp vss stub_vref_amp
 .ends stub_vref
+.subckt stub_vref_amp vss
+rnt nt vss 1k
+.ends stub_vref_amp
 vva va 0 0.5
 vvbn vbn 0 0.6
 bsense sense 0 v = v(va) + nodea_offset

@@ -2,10 +2,11 @@
 * It takes the place of benches/stage.inc in tests/test_benches.py and needs no PDK.
 * Known behaviour: gain 4*(1+gain_error), input offset offset_in, common-mode gain
 * cm_gain, single-pole settling with tau in evaluation, output held in sampling,
-* 1.8 kOhm from vdd to ground, phases 2.0 ns apart at half supply, early phases 0.5 ns early.
+* 1.8 kOhm from vdd to ground, phases 2.0 ns apart at half supply, early phases 0.5 ns early,
+* and a differential supply gain supply_gain from vdd to the output.
 
 .param gain_error=0.005 offset_in=1m cm_gain=0.004 tau=8n
-.param skew_rise=0 skew_fall=0 glitch=0 glitch_at=2.95u cm_offset=0
+.param skew_rise=0 skew_fall=0 glitch=0 glitch_at=2.95u cm_offset=0 supply_gain=0
 
 .subckt docara vdd vss inp inn outp outn clk ibias
 rsupply vdd vss 1.8k
@@ -51,8 +52,8 @@ cout vout vss 1n
 
 * outputs around half supply, with an optional 50 mV common-mode glitch
 vglitch glitchsrc vss pulse(0 50m {glitch_at} 1n 1n 100n)
-boutp outp vss v = v(vdd)/2 + cm_offset + glitch*v(glitchsrc) + v(vout)/2
-boutn outn vss v = v(vdd)/2 + cm_offset + glitch*v(glitchsrc) - v(vout)/2
+boutp outp vss v = v(vdd)/2 + cm_offset + glitch*v(glitchsrc) + v(vout)/2 + supply_gain*(v(vdd) - 1.8)/2
+boutn outn vss v = v(vdd)/2 + cm_offset + glitch*v(glitchsrc) - v(vout)/2 - supply_gain*(v(vdd) - 1.8)/2
 
 * node A follows the held input, 10 mV per volt above va
 bap ap vss v = 0.5 + 0.01*v(held)
@@ -72,8 +73,11 @@ rva va vss 1k
 rna na vss 1k
 rnb nb vss 1k
 rg g vss 1k
-rnt nt vss 1k
+xamp vss stub_vref_amp
 .ends stub_vref
+.subckt stub_vref_amp vss
+rnt nt vss 1k
+.ends stub_vref_amp
 
 * tail node 0.6 V below the supply
 .subckt stub_core vdd vss
