@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/docara.toml
-STAGE_BENCHES := transfer step accuracy loop startup clocks noise
-BLOCK_BENCHES := ota pmos_lvt
+STAGE_BENCHES := transfer step accuracy loop vref_loop startup clocks noise
+BLOCK_BENCHES := ota pmos_lvt vref
 CORNERS := tt ss_hot ss_cold ff_cold
 
 .PHONY: typical blocks test bench-tests signoff caps

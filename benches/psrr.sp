@@ -23,7 +23,7 @@ let vbn_op = v(xdut.vbn)
 alterparam cmfb_settled = $&vbn_op
 reset
 save v(vdd) v(outp) v(outn)
-tran 0.1n 3u 0 0.1n
+tran 100n 3u 0 0.1n
 
 * one point a falling clk edge; points 11 to 30 span two ripple periods once the ripple has run a cycle
 linearize v(vdd) v(outp) v(outn)

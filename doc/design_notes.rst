@@ -91,6 +91,45 @@ samples at tt gave 18.8 mV sigma on vcm, because 1% of current mismatch between
 the two core mirror devices moves vcm by 14 mV. Those two are now 20/20 and the
 amplifier pair 40/4, for 6.1 mV sigma.
 
+**Output copy at another length.** The output copy XM3 was built from 8.1/10
+devices while the core mirror is 20/20, so the ratio between them moved with
+process: 4.805 at ss and 4.875 at ff_cold against 4.842 at tt, which is about
+6 mV of vcm either way. The vref bench read +5.5 mV at tt, 0.0 at ss_hot,
+-4.3 at ss_cold, +5.9 at ff_cold and +8.1 mV at ff with 1.62 V and 85 C. Every
+mirror device is now a 20/20 unit, with the last output unit trimmed in width,
+and the same bench reads +0.9, +1.3, -2.7, -4.0 and -0.5 mV.
+
+**Amplifier offset set most of the vcm spread.** A regression of vcm on the
+mirror ratios and the amplifier's input offset over 30 samples at tt (vref
+bench) split the 6.1 mV sigma into 4.4 mV from the amplifier, 2.6 mV from XM2
+against XM3, 1.3 mV from XM1 against XM2 and about 1.6 mV from the resistors and
+PNPs. The input offset reaches vcm about 8.8 times, mostly through R3/R0. The
+input pair went from 40/4 to 80/8, the loads from 5/10 to 10/10 at twice the
+current (so they still sit at the mirror's current density), and R0 became two
+strings of four units. The vref bench now reads 4.3 mV sigma and a mean of
+-0.1 mV over 30 samples at tt. A 160/8 pair gave 3.9 mV but needed three times
+the compensation and started too slowly at ss_hot (below).
+
+**Stacked mirror was too slow.** Mirror columns of two 20/20 devices in series,
+two columns a core side, brought the sigma to 2.8 mV, but put about 100 pF on g,
+and their matching loads at L = 20 put a pole at nd near 600 kHz. The loop had
+to cross near 60 kHz, the amplifier could slew g at only about 20 mV/us, and
+vcm of the reference alone settled about 20 us after the supply ramp. It was
+dropped for single 20/20 units.
+
+**Loop margin with the larger pair.** With a 160/8 pair and no compensation
+the vref_loop bench read 29 degrees at ss_cold (crossover 578 kHz) and 43
+degrees at tt, because the pair's gate capacitance adds a pole at na and nb.
+Six 40/20 lvt PMOS capacitors at g fixed the margin (66 degrees at ss_cold) but
+slowed the loop to 127 kHz at ss_hot, and the startup bench found the output
+still moving 6 us after the ramp there. With the 80/8 pair, two such
+capacitors from g to vdd (about 13 pF, inverted at every corner) give 65.3
+degrees at ss_cold. The first design had 61 degrees there at 852 kHz.
+
+**Start-up kick against the larger g.** With about 40 pF at g the 0.42/4 kick
+device needed more than 4 us to bring vcm up at ss_hot. It is now 1/4, which
+overshoots vcm to about 1.35 V at ff_cold before the loop pulls it back.
+
 Clock generator
 ---------------
 

@@ -162,6 +162,48 @@ Second review
        output.
      - fixed
 
+Review of the first whole stage
+-------------------------------
+
+Only the findings on the reference and the supply are kept here so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 22 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure
+     - Status
+   * - L3
+     - No bench gave the reference loop's phase margin, and start-up under
+       mismatch was not shown.
+     - serious
+     - The vref_loop bench opens the loop at the amplifier output by double
+       injection, and the startup bench runs over 10 mismatch samples at tt.
+     - vref_loop: 73.0 deg at tt, 74.7 at ss_hot, 66.1 at ss_cold, 70.3 at
+       ff_cold, against 60. startup over 10 samples at tt: 5.1 to 5.3 us,
+       every sample started.
+     - closed
+   * - L4
+     - vcm had 6.1 mV of sigma and up to +8.1 mV of systematic error in the
+       reference alone, so the output common mode could leave +-25 mV.
+     - minor
+     - Every mirror device a 20/20 unit, a 160/8 input pair, R0 of two
+       strings (design notes). The common_mode row runs 30 samples at tt.
+     - vref bench: 3.9 mV sigma over 30 samples at tt, systematic -4.0 to
+       +1.3 mV over the four corners and -0.5 mV at ff, 1.62 V, 85 C.
+     - see the row
+   * - L7
+     - The supply rejection was not stated.
+     - minor
+     - The psrr bench puts a 20 mV, 1 MHz ripple on vdd and reads the
+       differential output at the falling clk edges, over 10 mismatch samples.
+     - psrr, a stretch row
+     - printed
+
 Headroom at 1.62 V with vcm fixed at 0.9 V
 ------------------------------------------
 

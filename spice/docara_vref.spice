@@ -5,8 +5,8 @@
 
 * input pair, lvt because its common mode is VBE (0.55 V hot); weak inversion,
 * so its offset is the threshold mismatch, which reaches vcm about 8 times
-XMN1 nd nb nt vss sky130_fd_pr__nfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XMN2 g na nt vss sky130_fd_pr__nfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMN1 nd nb nt vss sky130_fd_pr__nfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMN2 g na nt vss sky130_fd_pr__nfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * loads at the mirror's current density, so g rests where the mirror needs it;
 * L = 10 keeps their pole at nd well above the loop's crossover
@@ -37,14 +37,10 @@ XM3E vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.6 l=20 ad=4.814 as=4.814 pd=
 * amplifier bias, one unit
 XM4 nbias g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* g compensation, lvt PMOS caps to vdd, always inverted (about 40 pF); they move
+* g compensation, lvt PMOS caps to vdd, always inverted (about 13 pF); they move
 * the crossover below the poles that the large input pair puts at na and nb
 XCG1 vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCG2 vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCG3 vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCG4 vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCG5 vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCG6 vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * PNPs, 1 : 8
 XQ1 vss vss na sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -143,7 +139,7 @@ XR3CB05 ncb4 vss vss sky130_fd_pr__res_high_po w=1 l=35
 * XMS1 leaks 0.7 to 2 uA into ns; 0.42/20 lvt because the 0.42/20 regular bin fails at ss_cold.
 * XMS2 pulls ns down once vcm is above an NMOS threshold, far above the 0.4 V that vcm
 * reaches in the state where the PNPs carry no current.
-* XMS3 (1/4) must discharge about 65 pF at g; stronger, it drives vcm far past its final value.
+* XMS3 (1/4) must discharge about 40 pF at g; stronger, it drives vcm far past its final value.
 XMS1 ns vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS2 ns vcm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS3 g ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

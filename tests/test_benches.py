@@ -297,3 +297,71 @@ def test_pmos_square_law(tmp_path):
     assert figures["vsg_v"] == pytest.approx(0.4 + math.sqrt(0.03), abs=1e-3)
     assert figures["vdsat_v"] == pytest.approx(math.sqrt(0.03), rel=0.01)
     assert figures["gm_400_ms"] == pytest.approx(2e3 * math.sqrt(10e-3 * 400e-6), rel=0.01)
+
+
+# reference loop
+
+VREF_STUB = ROOT / "tests" / "cases" / "stub_vref_loop.inc"
+
+
+def run_vref_loop(tmp_path, params=()):
+    return run_bench("vref_loop", tmp_path, params, fixture="spice/docara_vref.spice",
+                     stub=VREF_STUB)
+
+
+def vref_stub_margin(gm=10e-6, ro=1e6, c1=100e-12, k=20, r2=10e3, c2=10e-12, rgate=1e6):
+    # the amplifier drives ro, c1 and the core's gate load rgate in parallel
+    load = ro * rgate / (ro + rgate)
+    return phase_margin(gm * load * k, 1 / (2 * math.pi * load * c1),
+                        1 / (2 * math.pi * r2 * c2), 1)
+
+
+def test_vref_loop_known_margin(tmp_path):
+    figures = run_vref_loop(tmp_path)
+    margin, crossover = vref_stub_margin()
+    assert figures["vref_pm_deg"] == pytest.approx(margin, abs=0.3)
+    assert figures["vref_ugf_khz"] == pytest.approx(crossover / 1e3, rel=0.01)
+    assert figures["vref_loop_db"] == pytest.approx(20 * math.log10(100), abs=0.05)
+
+
+def test_vref_loop_slower_pole(tmp_path):
+    figures = run_vref_loop(tmp_path, [".param c2=100p"])
+    margin, _ = vref_stub_margin(c2=100e-12)
+    assert figures["vref_pm_deg"] == pytest.approx(margin, abs=0.3)
+    assert figures["vref_pm_deg"] < 60
+
+
+def test_vref_loop_silent_when_vcm_is_off(tmp_path):
+    figures = run_vref_loop(tmp_path, [".param vcm_offset=25m"])
+    assert "vref_pm_deg" not in figures
+
+
+def test_vref_loop_silent_without_crossing(tmp_path):
+    figures = run_vref_loop(tmp_path, [".param gm=0.1u"])
+    assert "vref_pm_deg" not in figures
+
+
+# supply rejection
+
+def test_psrr_known_supply_gain(tmp_path):
+    # the stand-in puts supply_gain times the supply ripple on the differential output
+    figures = run_bench("psrr", tmp_path, [".param supply_gain=0.004"])
+    assert figures["psrr_db"] == pytest.approx(20 * math.log10(4 / 0.004), abs=0.1)
+    assert figures["supply_ripple_mv"] == pytest.approx(20.0, rel=0.01)
+
+
+def test_psrr_larger_supply_gain(tmp_path):
+    figures = run_bench("psrr", tmp_path, [".param supply_gain=-0.008"])
+    assert figures["psrr_db"] == pytest.approx(20 * math.log10(4 / 0.008), abs=0.1)
+
+
+def test_psrr_silent_without_ripple(tmp_path):
+    figures = run_bench("psrr", tmp_path, [".param supply_gain=0.004"],
+                        edit=lambda text: text.replace(".param ripple=20m", ".param ripple=0"))
+    assert "psrr_db" not in figures
+
+
+def test_psrr_silent_without_stage(tmp_path):
+    figures = run_bench("psrr", tmp_path,
+                        edit=lambda text: text.replace(f".include {STUB}", ""))
+    assert "psrr_db" not in figures
