@@ -183,26 +183,31 @@ Only the findings on the reference and the supply are kept here so far.
      - serious
      - The vref_loop bench opens the loop at the amplifier output by double
        injection, and the startup bench runs over 10 mismatch samples at tt.
-     - vref_loop: 73.0 deg at tt, 74.7 at ss_hot, 66.1 at ss_cold, 70.3 at
-       ff_cold, against 60. startup over 10 samples at tt: 5.1 to 5.3 us,
-       every sample started.
+     - vref_loop: 72.0 deg at tt, 73.7 at ss_hot, 65.3 at ss_cold, 69.3 at
+       ff_cold, against 60. startup: 4.3 us at tt, 4.8 us at ss_hot, and
+       4.1 to 4.3 us over 10 samples at tt, where every sample started.
      - closed
    * - L4
      - vcm had 6.1 mV of sigma and up to +8.1 mV of systematic error in the
        reference alone, so the output common mode could leave +-25 mV.
      - minor
-     - Every mirror device a 20/20 unit, a 160/8 input pair, R0 of two
-       strings (design notes). The common_mode row runs 30 samples at tt.
-     - vref bench: 3.9 mV sigma over 30 samples at tt, systematic -4.0 to
-       +1.3 mV over the four corners and -0.5 mV at ff, 1.62 V, 85 C.
-     - see the row
+     - Every mirror device a 20/20 unit, an 80/8 input pair, R0 of two
+       strings (design notes). The common_mode row runs 30 samples at tt and
+       common_mode_corners keeps every corner without mismatch.
+     - vref bench: 4.3 mV sigma over 30 samples at tt, systematic -4.0 to
+       +1.1 mV over the four corners and -0.6 mV at ff, 1.62 V, 85 C.
+       accuracy over 30 samples at tt: out_cm_err_mv mean +10.0 mV, sigma
+       4.4 mV, so -3.2 to +23.3 mV against +-25 mV. About +7.5 mV of the mean
+       comes from the CMFB loop, not the reference.
+     - met, little margin
    * - L7
      - The supply rejection was not stated.
      - minor
      - The psrr bench puts a 20 mV, 1 MHz ripple on vdd and reads the
        differential output at the falling clk edges, over 10 mismatch samples.
-     - psrr, a stretch row
-     - printed
+     - psrr over 10 samples at tt: 82.3 to 103.5 dB, input-referred. Without
+       mismatch it reads 183 dB, the solver's floor.
+     - printed as a stretch row
 
 Headroom at 1.62 V with vcm fixed at 0.9 V
 ------------------------------------------

@@ -76,9 +76,18 @@ the fixed seeds.
 | input-referred noise (stretch) | at most 150 uV | 253 uV, missed | 302 uV (ss_hot) | noise |
 | function at tt, gain against four | within ±1.0 % | 0.0056 % | | transfer |
 | function at every corner | within ±1.0 % | 0.0056 % | 0.021 % (ss_cold) | transfer |
-| start-up after a supply ramp | at most 10 us | 1.5 us | 3.6 us (ss_cold) | startup |
+| start-up after a supply ramp | at most 10 us | 4.3 us | 4.8 us (ss_hot) | startup, `signoff sim` |
+| start-up over 10 samples at tt (project row) | at most 10 us | 4.1 to 4.3 us | | startup, `signoff sim` |
+| reference loop phase margin (project row) | at least 60 deg | 72.0 deg | 65.3 deg (ss_cold) | vref_loop, `signoff sim` |
 | clock non-overlap, switches as load | at least 1.5 ns | 2.57 ns | 1.63 ns (ff_cold) | clocks |
-| output common mode against 0.9 V (project row) | within ±25 mV | +10.4 mV | +12.5 mV (ff_cold) | accuracy |
+| output common mode against 0.9 V, mean ± 3 sigma, 30 samples at tt (project row) | within ±25 mV | -3.2 to +23.3 mV | | accuracy, `signoff sim` |
+| output common mode at each corner, no mismatch (project row) | within ±25 mV | +8.4 mV | | accuracy, `signoff sim` at tt only |
+| supply rejection, 1 MHz ripple, 10 samples at tt (stretch) | at least 60 dB | 82.3 dB worst | | psrr, `signoff sim` |
+
+The reference was redesigned after that run. The rows marked `signoff sim`
+depend on it and come from single-bench runs of the new design (`signoff sim
+signoff/docara.toml BENCH --corner CORNER`, with `--samples` as the row asks),
+and the other rows have not been rerun on it.
 
 Some figures that are not rows matter as much. The first sample after a jump
 from minus to plus full scale is off by -1.19 % at tt and -5.39 % at ss_hot
