@@ -1,8 +1,8 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/docara.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-STAGE_BENCHES := transfer step accuracy loop startup clocks noise
-BLOCK_BENCHES := ota pmos_lvt
+STAGE_BENCHES := transfer step accuracy loop vref_loop startup clocks noise
+BLOCK_BENCHES := ota pmos_lvt vref
 CORNERS := tt ss_hot ss_cold ff_cold
 
 PYTHON_EXE ?= python3

@@ -1,21 +1,46 @@
 * docara_vref: current-mode bandgap for vcm = 0.9 V and va = 0.5 V
-.subckt docara_vref vdd vss vcm va
 
-* core mirror; lvt because a regular pfet needs 1.35 V of |Vgs| at ss_cold,
-* and 20/20 keeps XM1-XM2 mismatch low (1 % here moves vcm by 14 mV)
+* error amplifier, kept apart so that the vref_loop bench can open the loop at g
+.subckt docara_vref_amp vdd vss na nb g nbias
+
+* input pair, lvt because its common mode is VBE (0.55 V hot); weak inversion,
+* so its offset is the threshold mismatch, which reaches vcm about 8 times
+XMN1 nd nb nt vss sky130_fd_pr__nfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMN2 g na nt vss sky130_fd_pr__nfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* loads at the mirror's current density, so g rests where the mirror needs it;
+* L = 10 keeps their pole at nd well above the loop's crossover
+XMP1 nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2 g nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* tail, 1 : 2 from the bias copy; W/L = 4 leaves 0.15 V of Vdsat under a 0.55 V input
+XMB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT nt nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.ends docara_vref_amp
+
+* mirror, PNP core, output strings, start-up and decoupling
+.subckt docara_vref_core vdd vss vcm va g na nb nbias
+
+* Every mirror device is a 20/20 lvt unit, so all copies share one length and one
+* current density. A regular pfet needs 1.35 V of |Vgs| at ss_cold. 1% of mismatch
+* between the core sides moves vcm by about 4 mV, and 1% between XM2 and XM3 by 9 mV.
 XM1 na g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2 nb g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* output copy, 6 x 8.1/10 = 4.86 units, trimmed by width so vcm centres on 0.9 V
-XM3A vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.1 l=10 ad=2.349 as=2.349 pd=16.78 ps=16.78
-XM3B vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.1 l=10 ad=2.349 as=2.349 pd=16.78 ps=16.78
-XM3C vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.1 l=10 ad=2.349 as=2.349 pd=16.78 ps=16.78
-XM3D vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.1 l=10 ad=2.349 as=2.349 pd=16.78 ps=16.78
-XM3E vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.1 l=10 ad=2.349 as=2.349 pd=16.78 ps=16.78
-XM3F vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.1 l=10 ad=2.349 as=2.349 pd=16.78 ps=16.78
+* output copy, 4.83 units, trimmed by the last unit's width so vcm centres on 0.9 V
+XM3A vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3B vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3C vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3D vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3E vcm g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.6 l=20 ad=4.814 as=4.814 pd=33.78 ps=33.78
 
-* amplifier bias copy, half a unit
-XM4 nbias g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* amplifier bias, one unit
+XM4 nbias g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* g compensation, lvt PMOS caps to vdd, always inverted (about 13 pF); they move
+* the crossover below the poles that the large input pair puts at na and nb
+XCG1 vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCG2 vdd g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * PNPs, 1 : 8
 XQ1 vss vss na sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -70,9 +95,15 @@ XR1B18 nb17 nb18 vss sky130_fd_pr__res_high_po w=1 l=35
 XR1B19 nb18 nb19 vss sky130_fd_pr__res_high_po w=1 l=35
 XR1B20 nb19 vss vss sky130_fd_pr__res_high_po w=1 l=35
 
-* R0, 2 units
+* R0, two strings of 4 units in parallel for matching
 XR001 nb nr1 vss sky130_fd_pr__res_high_po w=1 l=35
-XR002 nr1 ne2 vss sky130_fd_pr__res_high_po w=1 l=35
+XR002 nr1 nr2 vss sky130_fd_pr__res_high_po w=1 l=35
+XR003 nr2 nr3 vss sky130_fd_pr__res_high_po w=1 l=35
+XR004 nr3 ne2 vss sky130_fd_pr__res_high_po w=1 l=35
+XR005 nb nr4 vss sky130_fd_pr__res_high_po w=1 l=35
+XR006 nr4 nr5 vss sky130_fd_pr__res_high_po w=1 l=35
+XR007 nr5 nr6 vss sky130_fd_pr__res_high_po w=1 l=35
+XR008 nr6 ne2 vss sky130_fd_pr__res_high_po w=1 l=35
 
 * output strings, three in parallel for about 34k at vcm;
 * 4 + 5 units each so va / vcm = 5 / 9 exactly
@@ -104,27 +135,14 @@ XR3CB03 ncb2 ncb3 vss sky130_fd_pr__res_high_po w=1 l=35
 XR3CB04 ncb3 ncb4 vss sky130_fd_pr__res_high_po w=1 l=35
 XR3CB05 ncb4 vss vss sky130_fd_pr__res_high_po w=1 l=35
 
-* amplifier input pair, lvt because its common mode is VBE (0.55 V hot);
-* 40/4 for offset, whose gain to vcm is 8.6
-XMN1 nd nb nt vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMN2 g na nt vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-
-* amplifier loads at the mirror's current density, so g rests where the mirror needs it
-XMP1 nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP2 g nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* tail, 1 : 2 from XM4, one unit current; W/L = 2 leaves 0.15 V of Vdsat under a 0.55 V input
-XMB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT nt nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
 * start-up
 * XMS1 leaks 0.7 to 2 uA into ns; 0.42/20 lvt because the 0.42/20 regular bin fails at ss_cold.
 * XMS2 pulls ns down once vcm is above an NMOS threshold, far above the 0.4 V that vcm
 * reaches in the state where the PNPs carry no current.
-* XMS3 is weak so that the kick does not drive vcm far past its final value.
+* XMS3 (1/4) must discharge about 40 pF at g; stronger, it drives vcm far past its final value.
 XMS1 ns vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS2 ns vcm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS3 g ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS3 g ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcm decoupling, 6 x 1.5 pF NMOS caps; 0.9 V keeps them inverted at every corner
 XCCM1 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -140,4 +158,9 @@ XCVA2 va vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVA3 va vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVA4 va vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVA5 va vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends docara_vref_core
+
+.subckt docara_vref vdd vss vcm va
+xamp vdd vss na nb g nbias docara_vref_amp
+xcore vdd vss vcm va g na nb nbias docara_vref_core
 .ends docara_vref
