@@ -19,16 +19,13 @@ vclk clksrc 0 pwl(0 0 50n 0 50.2n {vdd} 100n {vdd} 100.2n 0
 .control
 set num_threads=1
 
-* The CMFB node settles at its reference while the outputs sit at vcm. A free
-* operating point puts that reference up to 50 mV away from where the preset
-* operating point does, so take it from the preset start of a short run.
+* The CMFB node settles within about 15 mV of vbp, because the output sources run
+* at the bias unit's current density. The CMFB's own reference is no preset: it
+* follows the first stage, which a free or preset operating point can leave at a
+* rail under mismatch.
 op
-let cmref_op = v(xdut.xcore.cmref)
-alterparam cmfb_settled = $&cmref_op
-reset
-tran 1n 1n
-let cmref_start = v(xdut.xcore.cmref)[0]
-alterparam cmfb_settled = $&cmref_start
+let vbp_op = v(xdut.vbp)
+alterparam cmfb_settled = $&vbp_op
 reset
 save v(vdd) v(clk) v(outp) v(outn) v(xdut.ap) v(xdut.an) v(xdut.phi1e) v(xdut.phi2)
 tran 0.1n 1050n

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first whole stage, with its
-cause and the fix that went in. Figures name the bench and corner that showed
+Each entry is a failure met while building the stage, with its cause and the
+fix that went in. Figures name the bench and corner that showed
 them (``signoff sim signoff/docara.toml BENCH --corner CORNER --samples 0`` on
 the schematic unless stated otherwise).
 
@@ -59,8 +59,9 @@ side's; with the common mode held, the incremental gain between 0.35 and
 
 **The PMOS stack limits the swing.** The lvt load and cascode each need about
 0.23 to 0.25 V, so at +0.375 V a side the cascode leaves saturation. The ota
-bench reads 48.9 dB at the ends of the swing at tt and 37.6 dB at ss_hot with
-the present sizes. This is still open (design review, R8 and R9).
+bench read 48.9 dB at the ends of the swing at tt and 37.6 dB at ss_hot with
+the folded cascode alone, and the first sample after a full-scale jump was off
+by 1.19 % at tt and 5.39 % at ss_hot. The OTA became two stages (below).
 
 **Finger-by-finger netlist was slow.** The first OTA repeated a 7 um unit 480
 times, and one ota bench run took 8.4 s. Each device group is now one wide
@@ -68,6 +69,82 @@ instance of the same total width and length, which gives the same figures
 (47.6 dB against 47.8 dB at the ends, 4.28 mS against 4.29 mS) in about 1 s.
 The kit's mismatch model scales with the square root of the total area either
 way. The layout will still draw fingers.
+
+Two-stage OTA
+-------------
+
+The folded cascode is now the first stage, with a class-A common-source stage a
+side after it, Miller capacitors through poly nulling resistors, a local
+common-mode loop on the first stage, and the switched-capacitor CMFB on the
+output sources. Figures below are from the schematic unless they say
+extracted, with ``signoff sim`` at the corner named.
+
+**Loop bench stuck in a second DC state.** With the phase lines held, the
+1 GOhm paths that set node A at va also make a state with node A near 0.9 V,
+the input pair starved, the first stage at ground and both outputs at vdd.
+The operating point found it at ss_cold, so no margin was printed. The
+switched stage leaves it, because C3 returns node A to va every cycle, but the
+held bench cannot. The bench gives the solver a nodeset near the working
+state (node A at 0.5 V, the outputs at 0.9 V).
+
+**Output common mode off by the CMFB control shift.** The first cut referred
+the CMFB's refresh charge to vbp. A switched-capacitor CMFB holds
+ctrl - reference = output common mode - vcm, so any shift of the control that
+the output stage needs to balance its currents appears one for one on the
+output. With the first stage's common mode 15 to 40 mV off its target this
+was +36 mV at ss_hot and -34 mV at ff_cold (loop bench). The reference is now
+cmref, a diode made of three source fingers fed by one driver finger on each
+first-stage output, so the sources are held where they carry what the drivers
+draw at the first stage's actual common mode. The error fell to a few mV at
+every corner, and sources and diode at L = 1 halved the channel-length part
+that remained (+12.7 mV at ff_cold in the loop bench).
+
+**Replicas at another width did not ratio.** A 4 um NMOS carries 10 % (tt)
+to 18 % (ss_cold) less current per um than an 80 um one at the same bias,
+because the kit's models bin on width. Every replica is now one finger of the
+device it copies, and the schematic gives each group its finger count with nf,
+which the models bin on (w = 80, nf = 8 simulates within 1 % of a 10 um
+finger).
+
+**Triode nulling resistor.** An lvt NMOS with its gate at vdd gave 143 Ohm at
+ff_cold and 1.46 kOhm at ss_cold. At ss_cold the zero fell to about 50 MHz,
+the loop gain flattened and crossed unity near 575 MHz with -6 degrees of
+sampling margin. The resistor is now res_generic_po, w = 1, l = 8 (400 Ohm),
+which stays above 1/gm2 at every corner, so the zero stays in the left half
+plane, and the margins returned to 70 degrees and more.
+
+**Crossover short of 40 MHz at ss_hot.** With 2 pF of Cc and a 200/0.5 pair
+the evaluation crossover was 28 MHz at ss_hot: the pair's 0.4 pF of gate
+capacitance at node A cut the feedback factor to 0.12. The pair went to
+L = 0.35 (31 MHz) and Cc to 1.5 pF (40.7 MHz), and after extraction, which
+read 38.6 MHz, to 1.4 pF (41.0 MHz extracted). Cc is therefore below the
+2 pF that the noise plan asked for, and the noise stretch row stays missed.
+
+**First-stage common-mode loop off by DIBL.** The sense pairs compare each
+first-stage output with the replica. With the output side draining into vdd
+and the replica side into the diode, the drain voltages differed by about
+0.6 V, and at L = 0.5 that moved the balance by 15 to 25 mV, so the drivers
+ran 15 to 20 % off their current. The output side now drains into a matched
+diode of its own.
+
+**CMFB preset from a free operating point.** The transient benches preset the
+CMFB node from the reference's value in a free operating point. At ss_cold
+that value was 50 mV from the one in the preset operating point, the output
+common mode started 0.2 V low and was still 22 mV off at 600 ns (accuracy
+bench, -36.7 mV). The benches now take the reference from the first point of
+a 1 ns run with the presets in place.
+
+**Switch charge on the output common mode.** The CMFB's refresh capacitors
+bring back Q/Cr each cycle, so the charge that the lvt transmission gates
+release when they open appears on the output common mode. With 100 fF it was
++10.1 mV at tt and +18.6 mV at ff_cold on the extracted core (accuracy
+bench). The refresh capacitors are now 200 fF, for +7.8 and +13.4 mV.
+
+**Lower-noise sinks moved the first stage's balance.** Sinks at four times
+the current density halve their transconductance and took the noise estimate
+from 217 to 190 uV at tt, but the first stage's common-mode loop then sat
+41 mV off at ss_hot and the crossover fell to 39 MHz. It was not kept; the
+noise row is a stretch row and stays missed.
 
 Reference
 ---------
@@ -218,6 +295,18 @@ its evaluation switch became a clamped current into the output capacitor. The
 output node then had no DC path, the operating point failed and the transfer
 tests lost their figures. A 1e15 ohm resistor to the target holds the node, as
 the switch's off resistance did.
+
+**Differential loop gain read on one side.** The loop bench read the
+differential loop from node A of the p side alone. On the extracted core the
+DC loop gain read 61.5 dB against 76.9 dB on the schematic, because the
+drawn asymmetry turns part of the injected signal into common mode, which that
+one node carries. The bench now reads half the difference of both sides
+(76.6 dB extracted).
+
+**Inner nodes of the drawn core.** The accuracy bench probed the OTA's tail
+inside docara_core. The extraction names that net xota_tail, so the probe
+failed and voided the run. The tail headroom is now read by the ota bench on
+the OTA alone, and the stage benches probe only nets at the core's level.
 
 **Ideal bias current at zero supply.** The startup bench first used an ideal
 20 uA source into ibias. At the initial operating point, with no supply, the

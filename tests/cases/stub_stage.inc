@@ -59,10 +59,10 @@ boutn outn vss v = v(vdd)/2 + cm_offset + glitch*v(glitchsrc) - v(vout)/2 - supp
 * node A follows the held input, 10 mV per volt above va
 bap ap vss v = 0.5 + 0.01*v(held)
 ban an vss v = 0.5 - 0.01*v(held)
-* CMFB node that the benches preset
+* bias line that the benches read, and the CMFB node that they preset
+rvbp vbp vss 1k
 rcmfb cmfb vss 1k
 xnetwork vss stub_network
-xcore vdd vss stub_core
 xvref vss stub_vref
 rvcm vcm vss 1k
 rva va vss 1k
@@ -79,10 +79,6 @@ xamp vss stub_vref_amp
 rnt nt vss 1k
 .ends stub_vref_amp
 
-* CMFB reference that the benches read
-.subckt stub_core vdd vss
-rcmref cmref vss 1k
-.ends stub_core
 
 * plate nodes that the benches preset with .ic
 .subckt stub_network vss
