@@ -4,7 +4,7 @@ Layout of docara_core
 docara_core, the OTA with its switched-capacitor CMFB, is drawn by one
 klayout.db script, ``layout/docara_core.py``. ``make gds`` writes
 ``build/gds/docara_core.gds`` (never committed) and ``make layout-png`` redraws
-the picture below. The cell is 134.3 um wide and 161.9 um tall (21,744 um²).
+the picture below. The cell is 146.2 um wide and 163.5 um tall (23,904 um²).
 
 .. image:: docara_core_layout.png
 
@@ -62,13 +62,50 @@ more than one channel are joined by horizontal met4 tracks across the middle
 of the cell. Each MIM capacitor brings both plates out on its left side
 through a via stack that keeps its met3 at least 2 um from the capacitor.
 
-The order of the trunks and tracks is the same in every channel: the p sides
-of the differential pairs, vss, the single-ended nets, vdd, then the n sides
-in mirror order. A single-ended net (cmfb above all) then sees both halves of
-a pair alike. The first order, by appearance, put cmfb beside outn both
-in the channel and in the lanes of the CMFB switches, which gave 18 fF from cmfb to outn against 9.7 fF to outp. That turned about
-1 % of the differential output into common mode, and the loop bench's
-differential DC loop gain read 31 dB instead of 77 dB.
+Lanes, trunks and tracks follow one order everywhere. Each differential pair
+lies side by side between two shields, then come vss, the single-ended nets and
+vdd. In a strip the shields are extra lanes of the group's ring net (vdd, vss
+or tail), and in the channels and the met4 tracks they are 0.4 um vss wires
+that tie to every vss lane crossing them. Both halves of a pair then have the
+same neighbours, a shield on the outside and each other on the inside, and
+their lanes cross the same wires on the way to their trunks. The two trunks of
+a pair in one channel are drawn to the same height and the two tracks to the
+same length, with a dead end where one side has no lane, so a net running
+beside them sees both halves alike.
+
+The channels used to run the p sides, vss, the single-ended nets, vdd, then
+the n sides in mirror order. Every n-side lane then crossed the supply and bias
+trunks that the p-side lanes never reached, and in a strip the p lane sat next
+to a single net (cmsense for loadp) while the n lane sat next to vdd. inn saw
+3.3 fF to vdd against none on inp, and the supply rejection at tt read 59 dB.
+With the shields, no pair differs by more than 0.8 fF to any net. The price is
+12 um of cell width and 266 fF more wiring, most of it between the two halves
+of a pair (36 fF from firstp to firstn). That is differential load on nodes
+that already carry far more, and the loop moves by about 1 deg.
+
+We check the coupling by summing the extracted capacitors of each net pair and
+comparing every net's coupling to the p side with its mirror's coupling to the
+n side. The figures below are from ``signoff extract signoff/docara_core.toml
+docara_core`` on the previous drawing and on this one, in fF.
+
+================================ ================ ================
+Coupling                         Previous (p / n) Shielded (p / n)
+================================ ================ ================
+vdd to inp / inn                 0.01 / 3.31      0.01 / 0.01
+tail to inp / inn                13.20 / 14.43    13.25 / 13.66
+vss to inp / inn                 3.56 / 2.58      4.15 / 4.19
+vdd to firstp / firstn           2.41 / 10.24     4.81 / 4.88
+vss to firstp / firstn           26.11 / 20.29    44.46 / 45.19
+vdd to loadp / loadn             12.20 / 19.01    19.91 / 20.04
+cmsense to loadp / loadn         2.71 / 0.66      0.33 / 0.35
+vdd to outp / outn               22.63 / 25.06    23.78 / 24.10
+cmref to outp / outn             3.21 / 1.54      1.18 / 1.18
+cmfb to outp / outn              9.68 / 10.62     9.76 / 10.24
+vss to foldp / foldn             30.30 / 33.12    38.01 / 38.37
+vss to zp / zn                   7.41 / 5.38      9.88 / 10.03
+firstp to firstn                 3.99             36.42
+Wiring in all                    1,808            2,074
+================================ ================ ================
 
 Verification
 ------------
@@ -89,32 +126,33 @@ row as BABB, so that one unit of xinp is drawn as xinn, and LVS must catch it.
 Results
 -------
 
-DRC finds no violation in either deck, and LVS matches 51 devices and 19
-ports. The extracted wiring is 1,779 fF.
+DRC finds no violation in either deck, and LVS matches 52 devices and 19
+ports. The stage benches below ran at tt without mismatch on the extracted
+core, before and after the shielded channels, and the loop bench once more on
+the schematic, each with its own ``--out`` directory::
 
-The loop bench at tt compares the extracted core with the schematic
-(``signoff sim signoff/docara.toml loop --corner tt --samples 0``).
+    signoff sim signoff/docara.toml psrr --corner tt --samples 0
+    signoff sim signoff/docara.toml loop --corner tt --samples 0
+    signoff sim signoff/docara.toml accuracy --corner tt --samples 0
+    signoff sim signoff/docara.toml loop --corner tt --samples 0 --schematic
 
-========================== ========= =========
-Figure at tt               Extracted Schematic
-========================== ========= =========
-pm_dm_deg                  78.0      78.6
-ugf_dm_mhz                 47.8      50.7
-pm_cm_deg                  87.0      85.7
-pm_first_deg               84.2      86.0
-pm_sampling_deg            71.4      72.8
-ugf_sampling_mhz           114.3     121.2
-loop_dm_dc_db              61.5      76.9
-========================== ========= =========
+========================== ========= ========= =========
+Figure at tt               Previous  Shielded  Schematic
+========================== ========= ========= =========
+psrr_db                    59.1      89.6
+offset_mv                  0.139     0.003
+out_cm_err_mv              1.44      2.00
+cmrr_db                    69.3      102.8
+pm_dm_deg                  77.8      76.8      78.2
+ugf_dm_mhz                 50.5      49.7      53.9
+loop_dm_dc_db              76.7      76.5      76.9
+pm_cm_deg                  82.4      82.4      82.0
+pm_sampling_deg            71.0      68.8      72.5
+ugf_sampling_mhz           122.2     120.3     129.4
+========================== ========= ========= =========
 
-At the other corners the extracted differential margin is 75.3 deg at ss_hot,
-70.6 deg at ss_cold and 78.3 deg at ff_cold, against 60 deg. The differential
-crossover at ss_hot falls from 40.7 MHz on the schematic to 38.6 MHz, below the
-40 MHz of the OTA budget.
-
-The differential DC loop gain still reads 15 dB low. The bench reads the loop
-at one side of node A, so the common mode that the remaining layout asymmetry
-makes from the differential signal enters that reading. The n sides carry
-about 5 % more wiring capacitance than the p sides (outn 89.5 fF against
-outp 85.2 fF to AC ground), because in the channels of the first two columns their trunks lie further
-from the devices.
+The output common-mode error grows by 0.6 mV because each output now carries
+about 29 fF more wiring, and stays far inside its 25 mV limit. The differential
+margins at the other corners (75.3 deg at ss_hot, 70.6 deg at ss_cold and
+78.3 deg at ff_cold against 60 deg) were read on an earlier drawing and have
+not been rerun on this one.

@@ -86,6 +86,7 @@ TRUNK_GAP = 0.4
 TRACK_GAP = 0.4
 ITEM_GAP = 2.0
 CHANNEL_GAP = 1.0
+SHIELD = 0.4
 MIM_CLEARANCE = 2.0      # channel met3 to the first MIM column, above the 1.34 um of capm.11
 
 
@@ -203,19 +204,34 @@ def rows(name, count):
     return nf // count
 
 
-def ordered(nets):
-    """Channel order: the p sides, vss, single nets, vdd, then the n sides mirrored, so that every
-    single net sees the two halves of a pair alike and the supplies shield it."""
+def arranged(nets, shield):
+    """Lane or trunk order: each differential pair side by side between two shields, then vss,
+    the single nets and vdd. Both halves of a pair then see the same shield on their outer side
+    and cross the same wires, whatever the order of the other nets."""
     nets = set(nets)
-    positive = [p for p, n in PAIRS if p in nets]
-    negative = [n for p, n in PAIRS if n in nets][::-1]
-    single = sorted(nets - set(positive) - set(negative) - {"vss", "vdd"})
-    return positive + [net for net in ("vss",) if net in nets] + single + \
-        [net for net in ("vdd",) if net in nets] + negative
+    pairs = [(p, n) for p, n in PAIRS if p in nets or n in nets]
+    for p, n in pairs:
+        assert p in nets and n in nets, f"{p} and {n} are not wired alike"
+    single = nets - {net for pair in pairs for net in pair}
+    order = [(shield, True)] if pairs else []
+    for p, n in pairs:
+        order += [(p, False), (n, False), (shield, True)]
+    rest = [net for net in ("vss",) if net in single] + sorted(single - {"vss", "vdd"}) + \
+        [net for net in ("vdd",) if net in single]
+    return order + [(net, False) for net in rest]
+
+
+def strip_order(nets, shield):
+    """Lanes of a strip; its shields are lanes of the group's ring net."""
+    nets = set(nets)
+    order = [net for net, _ in arranged(nets - {shield}, shield)]
+    if shield in nets and shield not in order:
+        order = [net for net, _ in arranged(nets, shield)]
+    return order
 
 
 # one strip of fingers with a common width and length
-def draw_strip(cv, x0, y0, segments):
+def draw_strip(cv, x0, y0, segments, shield):
     devices = [name for segment in segments for _, name in segment.gates if name]
     kinds = {DEVICES[name][0] for name in devices}
     widths = {DEVICES[name][1] for name in devices}
@@ -232,13 +248,13 @@ def draw_strip(cv, x0, y0, segments):
         else:
             islands.append(segment)
 
-    sd_nets = ordered(net for island in islands for net in island.sds)
-    gate_nets = ordered(net for island in islands for net, _ in island.gates)
+    sd_nets = strip_order((net for island in islands for net in island.sds), shield)
+    gate_nets = strip_order((net for island in islands for net, _ in island.gates), shield)
     over = (len(sd_nets) - 1) * LANE <= width - 0.9
-    sd_lane = {net: (y0 + 0.5 + index * LANE) if over else (y0 - 0.65 - index * LANE)
-               for index, net in enumerate(sd_nets)}
+    sd_lanes = [(net, (y0 + 0.5 + index * LANE) if over else (y0 - 0.65 - index * LANE))
+                for index, net in enumerate(sd_nets)]
     top = y0 + width
-    gate_lane = {net: top + 1.3 + index * LANE for index, net in enumerate(gate_nets)}
+    gate_lanes = [(net, top + 1.3 + index * LANE) for index, net in enumerate(gate_nets)]
 
     x = x0
     columns, runs = [], []
@@ -265,9 +281,11 @@ def draw_strip(cv, x0, y0, segments):
             licon(cv, xc, yc)
             mcon(cv, xc, yc)
         cv.rect("li", xc - 0.085, cuts[0] - 0.165, xc + 0.085, cuts[-1] + 0.165)
-        bottom = cuts[0] - 0.145 if over else sd_lane[net] - 0.2
+        ys = [y for lane_net, y in sd_lanes if lane_net == net]
+        bottom = cuts[0] - 0.145 if over else min(ys) - 0.2
         cv.rect("met1", xc - 0.13, bottom, xc + 0.13, cuts[-1] + 0.145)
-        via1(cv, xc, sd_lane[net])
+        for y in ys:
+            via1(cv, xc, y)
 
     # gate straps, one a run of fingers on one net
     extend = max(0.0, snap((0.27 - length) / 2 + 0.0049))
@@ -283,13 +301,15 @@ def draw_strip(cv, x0, y0, segments):
         cv.rect("li", xs[0] - 0.165, top + 0.43, xs[-1] + 0.165, top + 0.66)
         cv.rect("met1", xs[0] - 0.145, top + 0.40, xs[-1] + 0.145, top + 0.69)
         stub = snap((start + end) / 2)
-        cv.rect("met1", stub - 0.13, top + 0.40, stub + 0.13, gate_lane[net] + 0.2)
-        via1(cv, stub, gate_lane[net])
+        ys = [y for lane_net, y in gate_lanes if lane_net == net]
+        cv.rect("met1", stub - 0.13, top + 0.40, stub + 0.13, max(ys) + 0.2)
+        for y in ys:
+            via1(cv, stub, y)
     cv.rect("npc", min(cut_x) - 0.1, top + 0.36, max(cut_x) + 0.1, top + 0.73)
 
     # lanes
     lanes = []
-    for net, y in list(sd_lane.items()) + list(gate_lane.items()):
+    for net, y in sd_lanes + gate_lanes:
         cv.rect("met2", x0, y - 0.2, x_end, y + 0.2)
         lanes.append((net, y, x0, x_end))
 
@@ -299,8 +319,8 @@ def draw_strip(cv, x0, y0, segments):
     if kind.endswith("lvt"):
         cv.rect("lvtn", x0 - 0.18, y0 - 0.18, x_end + 0.18, top + 0.18)
 
-    y_low = min([y0 - 0.13] + [y - 0.2 for y in sd_lane.values()])
-    y_high = max(gate_lane.values()) + 0.2
+    y_low = min([y0 - 0.13] + [y - 0.2 for _, y in sd_lanes])
+    y_high = max(y for _, y in gate_lanes) + 0.2
     return (x0, y_low, x_end, y_high), lanes
 
 
@@ -345,9 +365,9 @@ class Group:
         for strip in reversed(self.strips):
             # draw once to find the height below the diffusion, then in place
             probe = Canvas(layout, "probe")
-            box, _ = draw_strip(probe, 0, 0, strip)
+            box, _ = draw_strip(probe, 0, 0, strip, self.ring_net)
             layout.delete_cell(probe.cell.cell_index())
-            box, strip_lanes = draw_strip(cv, inset + 0.13, y - box[1], strip)
+            box, strip_lanes = draw_strip(cv, inset + 0.13, y - box[1], strip, self.ring_net)
             boxes.append(box)
             lanes += [lane + (len(boxes),) for lane in strip_lanes]
             y = box[3] + STRIP_GAP
@@ -507,31 +527,43 @@ def build():
             for net, _, _, _, origin in lanes:
                 owners.setdefault(net, set()).add((item.name, origin))
     leaving = {net for net, found in owners.items() if len(found) > 1 or net in PORTS}
-    channel_nets = [ordered(lane[0] for _, _, _, lanes in drawn for lane in lanes if lane[0] in leaving)
+    channel_nets = [arranged((lane[0] for _, _, _, lanes in drawn for lane in lanes if lane[0] in leaving), "vss")
                     for _, drawn in columns]
 
-    # x: column, its channel on the lane side
+    # x: column, its channel on the lane side; the channel order runs outward from the column
     x = 0.0
     trunk_x = []          # per column: {net: centre}
+    shields = []          # per column: [[centre, nets beside it]]
     column_x = []
-    for (side, drawn), nets in zip(columns, channel_nets):
+    for (side, drawn), order in zip(columns, channel_nets):
         width = max(box[2] - box[0] for _, _, box, _ in drawn)
-        centres = {}
+        centres, shield_list = {}, []
         if side == "right":
             column_x.append(x)
             x += width + CHANNEL_GAP
-        for net in nets:
-            centres[net] = snap(x + width_of(net) / 2)
-            x += width_of(net) + TRUNK_GAP
+        else:
+            order = order[::-1]
+        for index, (net, shield) in enumerate(order):
+            trunk_width = SHIELD if shield else width_of(net)
+            centre = snap(x + trunk_width / 2)
+            if shield:
+                beside = [order[other][0] for other in (index - 1, index + 1)
+                          if 0 <= other < len(order) and not order[other][1]]
+                shield_list.append([centre, beside])
+            else:
+                centres[net] = centre
+            x += trunk_width + TRUNK_GAP
         if side == "left":
             x += MIM_CLEARANCE - TRUNK_GAP
             column_x.append(x)
             x += width
         x += CHANNEL_GAP
         trunk_x.append(centres)
+        shields.append(shield_list)
 
     # y: items bottom up, columns aligned at the bottom
     spans = {}            # (column, net): [low, high]
+    ground_lanes = [[] for _ in columns]
     for index, (side, drawn) in enumerate(columns):
         y = 0.0
         for item, cell, box, lanes in reversed(drawn):
@@ -551,23 +583,63 @@ def build():
                 vias(top, via2, centre, lane_y, width_of(net))
                 span = spans.setdefault((index, net), [lane_y, lane_y])
                 span[0], span[1] = min(span[0], lane_y), max(span[1], lane_y)
+                if net == "vss":
+                    ground_lanes[index].append(lane_y)
             y += box[3] - box[1] + ITEM_GAP
     height = max(spans[key][1] for key in spans)
 
-    # met4 tracks join a net's trunks across channels
-    shared = ordered(net for net in leaving if sum(net in centres for centres in trunk_x) > 1)
+    # met4 tracks join a net's trunks across channels, in the channel order with vss shields
+    shared = arranged((net for net in leaving if sum(net in centres for centres in trunk_x) > 1), "vss")
+    reach = {}
+    for net, shield in shared:
+        if not shield:
+            xs = [centres[net] for centres in trunk_x if net in centres]
+            reach[net] = (min(xs), max(xs))
+    for p, n in PAIRS:
+        if p in reach:
+            reach[p] = reach[n] = (min(reach[p][0], reach[n][0]), max(reach[p][1], reach[n][1]))
     track_y = snap(height * 0.4)
-    for net in shared:
-        track_y += width_of(net) / 2
-        xs = [centres[net] for centres in trunk_x if net in centres]
-        half = width_of(net) / 2
-        top.rect("met4", min(xs) - half, track_y - half, max(xs) + half, track_y + half)
-        for index, centres in enumerate(trunk_x):
-            if net in centres:
+    for index, (net, shield) in enumerate(shared):
+        if shield:
+            beside = [reach[shared[other][0]] for other in (index - 1, index + 1)
+                      if 0 <= other < len(shared) and not shared[other][1]]
+            low, high = min(left for left, _ in beside), max(right for _, right in beside)
+            half = SHIELD / 2
+        else:
+            (low, high), half = reach[net], width_of(net) / 2
+        track_y += half
+        top.rect("met4", low - half, track_y - half, high + half, track_y + half)
+        joined = 0
+        for column, centres in enumerate(trunk_x):
+            if net in centres and low <= centres[net] <= high:
                 vias(top, via3, centres[net], track_y, width_of(net))
-                span = spans[(index, net)]
+                span = spans[(column, net)]
                 span[0], span[1] = min(span[0], track_y), max(span[1], track_y)
+                joined += 1
+        assert joined, f"met4 track of {net} joins no trunk"
         track_y += half + TRACK_GAP
+
+    # matched dummy wiring: both trunks of a pair cover the same height
+    for column in range(len(columns)):
+        for p, n in PAIRS:
+            if (column, p) in spans:
+                low = min(spans[(column, p)][0], spans[(column, n)][0])
+                high = max(spans[(column, p)][1], spans[(column, n)][1])
+                spans[(column, p)] = [low, high]
+                spans[(column, n)] = [low, high]
+
+    # shield trunks cover their pairs' height and tie to the vss lanes that cross them
+    for column, shield_list in enumerate(shields):
+        for centre, beside in shield_list:
+            low = min(spans[(column, net)][0] for net in beside)
+            high = max(spans[(column, net)][1] for net in beside)
+            if not any(low <= y <= high for y in ground_lanes[column]):
+                nearest = min(ground_lanes[column], key=lambda y: min(abs(y - low), abs(y - high)))
+                low, high = min(low, nearest), max(high, nearest)
+            for y in ground_lanes[column]:
+                if low <= y <= high:
+                    via2(top, centre, y)
+            top.rect("met3", centre - SHIELD / 2, low - 0.3, centre + SHIELD / 2, high + 0.3)
 
     # trunks and port labels
     labelled = set()
