@@ -127,18 +127,33 @@ and the replica side into the diode, the drain voltages differed by about
 ran 15 to 20 % off their current. The output side now drains into a matched
 diode of its own.
 
-**CMFB preset from a free operating point.** The transient benches preset the
-CMFB node from the reference's value in a free operating point. At ss_cold
-that value was 50 mV from the one in the preset operating point, the output
-common mode started 0.2 V low and was still 22 mV off at 600 ns (accuracy
-bench, -36.7 mV). The benches now take the reference from the first point of
-a 1 ns run with the presets in place.
+**CMFB preset from an operating point.** The transient benches preset the
+CMFB node from the CMFB reference in a free operating point. At ss_cold that
+value was 50 mV from the settled one, and the output common mode was still
+22 mV off at 600 ns (accuracy bench, -36.7 mV). Taking it from the first
+point of a 1 ns run with the presets in place mended the nominal corners, but
+over 30 mismatch samples the output common mode then read 0 to +245 mV in the
+first full run: with the outputs held by the presets the mismatched OTA runs
+open loop, its first stage goes to a rail and the reference follows it, so the
+preset was up to 0.5 V wrong and the stage took microseconds to recover. The
+benches now preset the node from vbp, because the output sources run at the
+bias unit's current density and settle within about 15 mV of it. The row then
+read -10.3 to +20.1 mV (final run).
 
 **Switch charge on the output common mode.** The CMFB's refresh capacitors
 bring back Q/Cr each cycle, so the charge that the lvt transmission gates
 release when they open appears on the output common mode. With 100 fF it was
 +10.1 mV at tt and +18.6 mV at ff_cold on the extracted core (accuracy
 bench). The refresh capacitors are now 200 fF, for +7.8 and +13.4 mV.
+
+**Supply rejection set by the drawing.** The first drawing ran every n-side
+lane beyond the vss, bias and vdd trunks, so only the n sides crossed them:
+3.3 fF from vdd to one input against 0.01 fF to the other, and several fF on
+the first-stage outputs and the loads. The psrr bench read 59.1 dB at tt on
+the extracted core against 156 dB on the schematic. Each differential pair
+is now routed side by side between vss shields in every strip, channel and
+track, which gave 89.6 dB at tt (layout notes) and 76.7 dB at worst over 10
+mismatch samples (final run).
 
 **Lower-noise sinks moved the first stage's balance.** Sinks at four times
 the current density halve their transconductance and took the noise estimate

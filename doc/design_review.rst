@@ -1,12 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before design work, and again from a second reading of
-the plan and the specification. This table keeps each finding with its failing
-case, its severity, the fix, the bench that covers it and where it stands now.
-Figures are from the schematic; "tt" figures are from ``make typical`` and the
-corner figures from the same benches run with ``signoff sim ... --corner NAME
---samples 0``, unless a row names ``signoff run``.
+The plan was reviewed before design work, again from a second reading of the
+plan and the specification, and again after the first whole stage landed. Each
+table keeps a finding with its failing case, its severity, the fix, the bench
+that covers it and where it stands now. Figures in the first two tables are
+from the first stage to land (folded-cascode OTA, schematic) and are kept as
+they were found. Figures in the review of the first whole stage are from the
+two-stage OTA with the drawn core extracted, from the ``signoff run`` that
+``.ci/run`` made on a clean clone of commit 362736b ("the final run" below),
+unless a line names another run.
 
 First review
 ------------
@@ -93,16 +96,17 @@ First review
      - ota bench, gain at +-0.375 V a side: 48.9 dB at tt, 37.6 dB at ss_hot,
        54.5 dB at ss_cold, 59.7 dB at ff_cold, against 78 dB. At 1.62 V the
        high output leaves 0.345 V for two lvt PMOS that need about 0.45 V.
-     - open
+       The OTA is now two stages (L1): 90.0 dB at tt and 84.6 dB at ss_hot.
+     - closed by L1
    * - R9
      - The first sample after a full-scale jump carries 5.9 x 1.25 V / A.
      - serious
      - Target 78 dB across the swing.
      - accuracy, first_sample_err_pct: -1.19 % tt, -5.39 % ss_hot, -1.74 %
        ss_cold, -0.73 % ff_cold, against an aim of 0.1 %. Two sizing attempts
-       are in the design notes; gain boosting with more PMOS headroom is the
-       next one.
-     - open
+       are in the design notes. With the two-stage OTA (L1) the final run
+       reads -0.020 % at tt and -0.027 % at ss_hot.
+     - closed by L1
    * - R10
      - vcm from a supply divider is 0.81 V at 1.62 V and 0.99 V at 1.98 V.
      - minor
@@ -165,7 +169,10 @@ Second review
 Review of the first whole stage
 -------------------------------
 
-Only the findings on the reference and the supply are kept here so far.
+The first whole stage was read as netlists and waveforms and run at the
+corners and crossings. Its findings (L1 to L8) changed the OTA, and the checks
+of the revised plan (V1 to V5) were worked through by hand before the design
+began.
 
 .. list-table::
    :header-rows: 1
@@ -177,43 +184,209 @@ Only the findings on the reference and the supply are kept here so far.
      - Fix
      - Covered by, and figure
      - Status
+   * - L1
+     - The folded cascode kept 37.6 dB at +-0.375 V a side at ss_hot, so the
+       first sample after a full-scale jump was off by 5.39 % there.
+     - serious
+     - Two stages: the folded cascode, then a class-A common-source stage a
+       side with Miller capacitors through poly nulling resistors. The first
+       stage holds its own common mode with a local loop, and the CMFB acts on
+       the output sources. first_sample is a project row at every corner.
+     - ota bench (schematic OTA), gain at +-0.375 V a side: 90.0 dB tt,
+       84.6 dB ss_hot, 91.7 dB ss_cold, 93.4 dB ff_cold. first_sample, final
+       run: -0.020 % tt, -0.027 % ss_hot, against +-0.1 %.
+     - closed
+   * - L2
+     - The settling row was read 40 ns after phi2, which rises up to 5.7 ns
+       after the clk edge; read from the edge, ss_hot missed (0.129 %).
+     - serious
+     - The step bench reads 40 ns after the rising clk edge and prints the
+       lag to phi2. The clock generator's feedback delay is now a resistor
+       into a gate, and the lead chain delays only the falling edges.
+     - settling, final run: 0.0063 % tt, 0.010 % ss_hot. lag_ns 2.88 tt,
+       3.62 ss_hot, 3.95 ss_cold.
+     - closed
    * - L3
      - No bench gave the reference loop's phase margin, and start-up under
        mismatch was not shown.
      - serious
      - The vref_loop bench opens the loop at the amplifier output by double
-       injection, and the startup bench runs over 10 mismatch samples at tt.
-     - vref_loop: 72.0 deg at tt, 73.7 at ss_hot, 65.3 at ss_cold, 69.3 at
-       ff_cold, against 60. startup: 4.3 us at tt, 4.8 us at ss_hot, and
-       4.1 to 4.3 us over 10 samples at tt, where every sample started.
+       injection; startup_mismatch runs 10 samples at tt.
+     - final run: vref_phase_margin 72.0 deg tt, 65.3 deg ss_cold (worst);
+       startup 4.0 to 4.8 us over the corners and 4.0 to 4.2 us over the 10
+       samples, every sample started.
      - closed
    * - L4
-     - vcm had 6.1 mV of sigma and up to +8.1 mV of systematic error in the
-       reference alone, so the output common mode could leave +-25 mV.
+     - The output common mode could leave +-25 mV under mismatch.
      - minor
-     - Every mirror device a 20/20 unit, an 80/8 input pair, R0 of two
-       strings (design notes). The common_mode row runs 30 samples at tt and
-       common_mode_corners keeps every corner without mismatch.
-     - vref bench: 4.3 mV sigma over 30 samples at tt, systematic -4.0 to
-       +1.1 mV over the four corners and -0.6 mV at ff, 1.62 V, 85 C.
-       accuracy over 30 samples at tt: out_cm_err_mv mean +10.0 mV, sigma
-       4.4 mV, so -3.2 to +23.3 mV against +-25 mV. About +7.5 mV of the mean
-       comes from the CMFB loop, not the reference.
-     - met, little margin
+     - Reference mirrors as 20/20 units and a larger amplifier pair; the CMFB
+       refers its refresh charge to cmref, a replica of the output stage, and
+       its refresh capacitors are 200 fF; common_mode runs 30 samples at tt,
+       common_mode_corners every corner.
+     - final run: -10.3 to +20.1 mV over 30 samples at tt; -5.7 to +2.0 mV
+       over the corners.
+     - closed, 4.9 mV of margin
+   * - L5
+     - Noise read 253 uV, and the plate part (133 uV) counted node A again.
+     - minor
+     - The noise bench takes one output, the charge left on the node-A island
+       per unit of C1, so plate and node A stay correlated; the parts are
+       derived in the error budget.
+     - final run: 219 uV tt, 220 uV ss_hot. Without the 91 uV of kT/C on C1
+       the island part is 164 uV at tt (the old node-A part was 184 uV), and
+       the OTA's sinks give most of it.
+     - open (stretch row)
+   * - L6
+     - From an operating point the stage needs about nine cycles.
+     - minor
+     - The datasheet is to give the cycles after power-up with the startup
+       figure.
+     - startup, final run: 4.8 us at worst.
+     - with the datasheet
    * - L7
      - The supply rejection was not stated.
      - minor
-     - The psrr bench puts a 20 mV, 1 MHz ripple on vdd and reads the
-       differential output at the falling clk edges, over 10 mismatch samples.
-     - psrr over 10 samples at tt: 82.3 to 103.5 dB, input-referred. Without
-       mismatch it reads 183 dB, the solver's floor.
-     - printed as a stretch row
+     - The psrr bench puts a 20 mV, 1 MHz ripple on vdd over 10 mismatch
+       samples. The core's differential nets are routed between shields,
+       because a 3.3 fF difference from vdd to one input gave 59 dB.
+     - psrr, final run: 76.7 to 103.9 dB over 10 samples at tt.
+     - closed (stretch row)
+   * - L8
+     - The loop bench held three copies of the loop-gain block.
+     - minor
+     - One block, run for the differential, CMFB, first-stage and sampling
+       loops; differential loops are read from both sides.
+     - loop bench; tests in tests/test_benches.py.
+     - closed
+   * - V1
+     - The output stage's second pole left the sampling loop near 45 deg.
+     - serious
+     - 400 uA a side in 80/0.5 drivers; 1.4 pF Miller capacitors with
+       400 Ohm nulling resistors.
+     - final run: pm_sampling_deg 66.3 deg at worst (ss_cold), ugf_dm_mhz
+       40.2 at ss_hot; pm_differential 70.0 deg at worst.
+     - closed
+   * - V2
+     - A switched-capacitor CMFB on the first stage is positive feedback.
+     - serious
+     - The CMFB acts on the output sources; the first stage has its own loop
+       (two pairs against a replica, into the loads).
+     - final run: pm_common_mode 75.9 deg at worst; loop bench pm_first_deg
+       75.7 deg at worst (ff_cold); startup at every corner and over samples.
+     - closed
+   * - V3
+     - Noise is set by Cc, and 0.77 pF would give about 290 uV.
+     - serious
+     - Cc was planned at 2 pF or more. It is 1.4 pF, because the pair's gate
+       capacitance lowers the feedback factor to about 0.165 and 2 pF left
+       28 MHz at ss_hot.
+     - noise 219 uV at tt against 150 uV.
+     - open (stretch row)
+   * - V4
+     - Slewing with Cc needs 400 uA a side and at most 4 ns to phi2.
+     - serious
+     - 400 uA a side; the clock generator of L2.
+     - step, final run: lag_ns 3.62 at ss_hot, slew_ns 6.25 (from phi2 to
+       the last 90 % slope point), settling 0.010 %.
+     - closed
+   * - V5
+     - Power aim of 3 mW at tt.
+     - minor
+     - The aim moved with the design; the limit stays 5.4 mW.
+     - power, final run: 4.30 mW at tt (5.27 mW at ff_cold, where no row
+       applies).
+     - met, above the aim
 
-Headroom at 1.62 V with vcm fixed at 0.9 V
-------------------------------------------
+Crossings
+---------
 
-With vcm no longer following the supply, the high side loses 90 mV at 1.62 V.
-The table is for ss_cold, where the thresholds are highest.
+The shortest bench of each block was run once at each crossing that the
+ranges allow, on the extracted core of commit 362736b, with ``signoff sim``
+and a scratch configuration (not in the project) that includes
+signoff/docara.toml and adds these corners. The ota bench runs the OTA's
+schematic. The lowest figure is the sampling margin with ss devices and fast
+passives (61.3 deg, against the 55 deg design target). Every block
+worked and every row held, so no crossing became a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ota gain at +-0.375 V (dB)
+     - pm_dm / pm_sampling (deg)
+     - clock gap (ns)
+     - vcm (mV)
+     - vref margin (deg)
+     - settling (%)
+     - first sample (%)
+     - output cm (mV)
+     - start-up (us)
+   * - ff, 1.62 V, 85 C, fast passives
+     - 81.8
+     - 74.6 / 65.8
+     - 1.68
+     - 899.4
+     - 75.9
+     - 0.0059
+     - -0.044
+     - +1.3
+     - 4.2
+   * - ss, 1.98 V, -40 C, slow passives
+     - 95.0
+     - 80.3 / 75.5
+     - 2.08
+     - 897.5
+     - 65.7
+     - 0.0029
+     - -0.012
+     - -1.3
+     - 4.0
+   * - sf, 1.8 V, 27 C
+     - 90.3
+     - 75.4 / 66.8
+     - 2.07
+     - 898.9
+     - 71.5
+     - 0.0050
+     - -0.020
+     - -2.1
+     - 4.0
+   * - fs, 1.8 V, 27 C
+     - 89.4
+     - 77.9 / 71.1
+     - 1.71
+     - 901.4
+     - 72.8
+     - 0.0073
+     - -0.020
+     - +4.6
+     - 4.2
+   * - ff devices, slow passives, 1.8 V, 27 C
+     - 88.9
+     - 80.8 / 76.5
+     - 2.06
+     - 900.7
+     - 71.5
+     - 0.0063
+     - -0.022
+     - +1.0
+     - 4.4
+   * - ss devices, fast passives, 1.8 V, 27 C
+     - 90.9
+     - 72.4 / 61.3
+     - 1.73
+     - 901.2
+     - 73.0
+     - 0.0053
+     - -0.017
+     - +2.6
+     - 3.8
+
+Headroom at 1.62 V
+------------------
+
+The table is for ss_cold, where the thresholds are highest, with the two-stage
+OTA. Node A sits at va = 0.5 V and the output common mode at 0.9 V.
 
 .. list-table::
    :header-rows: 1
@@ -221,15 +394,15 @@ The table is for ss_cold, where the thresholds are highest.
    * - Path
      - Needed
      - Available
-   * - Input pair and tail above node A (va = 0.5 V)
-     - 0.72 V source-gate at 300 uA (pmos_lvt bench) plus the tail's source-drain
-     - 1.12 V; the tail keeps 0.316 V (accuracy bench)
+   * - Input pair and tail above node A
+     - about 0.72 V source-gate plus the tail's source-drain
+     - 1.12 V; the tail keeps 0.48 V (ota bench)
    * - Output low in phase 1 (0.9 - 0.375 V)
-     - NMOS cascode and sink, about 0.3 V
+     - one NMOS driver in saturation, about 0.15 V
      - 0.525 V
    * - Output high in phase 1 (1.62 - 1.275 V)
-     - lvt PMOS cascode and load, about 0.45 V
-     - 0.345 V, so the PMOS stack leaves saturation at the end of the swing (R8)
+     - one lvt PMOS source, about 0.2 V
+     - 0.345 V
    * - S1 and S2 at 0.9 V
      - lvt NMOS above threshold with body effect
      - about 0.15 V; the settled figures show no loss

@@ -151,8 +151,10 @@ pm_sampling_deg            71.0      68.8      72.5
 ugf_sampling_mhz           122.2     120.3     129.4
 ========================== ========= ========= =========
 
-The output common-mode error grows by 0.6 mV because each output now carries
-about 29 fF more wiring, and stays far inside its 25 mV limit. The differential
-margins at the other corners (75.3 deg at ss_hot, 70.6 deg at ss_cold and
-78.3 deg at ff_cold against 60 deg) were read on an earlier drawing and have
-not been rerun on this one.
+The output common-mode error grows by 0.6 mV, which we expect from the about
+29 fF of extra wiring on each output but have not traced, and stays far
+inside its 25 mV limit. On this drawing the ``signoff run
+signoff/docara_core.toml`` that ``.ci/run`` made on a clean clone of commit
+362736b ends SIGNOFF PASS, with the differential margin on the extracted core
+at 76.8 deg at tt, 74.3 deg at ss_hot, 70.0 deg at ss_cold and 76.8 deg at
+ff_cold, against 60 deg.

@@ -8,16 +8,18 @@ with a 1 Vpp differential output at a 0.9 V common mode, settled to 0.1 % within
 C3: in sampling the OTA closes its loop through C3, so node A holds the OTA's
 offset and the output holds the last result; in evaluation the charge of C1
 moves onto C2, and the offset and most of the finite-gain error cancel. Every
-block is hand-written SPICE at transistor level on the kit's devices.
+block is hand-written SPICE at transistor level on the kit's devices. The core
+(docara_core: the two-stage OTA with its switched-capacitor CMFB) is drawn by
+a klayout.db script, and every stage bench simulates its extraction.
 
 ```
             clk ──► docara_clock ──► phi1 phi1e phi2 phi2e (+ complements)
- inp ─100 Ω─► S1 ─┬─ C1 ─┬─ node A ──► docara_ota ──┬──► outp ── 1 pF
-                  S2      ├─ C2 ─ S3 (vcm) / S4 (out) │
- inn ─100 Ω─► S1 ─┴─ C1 ─┘   C3 ─ S5 (A) / S6 (va)    └──► outn ── 1 pF
+ inp ─100 Ω─► S1 ─┬─ C1 ─┬─ node A ──► docara_ota (two stages) ──┬──► outp ── 1 pF
+                  S2      ├─ C2 ─ S3 (vcm) / S4 (out)               │
+ inn ─100 Ω─► S1 ─┴─ C1 ─┘   C3 ─ S5 (A) / S6 (va)                  └──► outn ── 1 pF
  ibias 20 µA ──► docara_bias ──► OTA bias lines
                  docara_vref ──► vcm = 0.9 V, va = 0.5 V (bandgap, fixed against vdd)
-                 docara_cmfb (switched capacitor) ──► OTA sink gates
+                 docara_cmfb (switched capacitor) ──► OTA output-stage sources
 ```
 
 C1 is 1 pF a side, C2 250 fF and C3 1 pF, all cap_mim_m3_1 units of 250 fF.
@@ -25,6 +27,16 @@ S2 joins the two C1 bottom plates in evaluation, so the input common mode stays
 on C1. C2 returns to vcm and C3 to va, so node A sits at va in both phases. The
 output common mode comes from docara_vref, a current-mode bandgap, and is
 0.9 V whatever the supply.
+
+The OTA is a folded cascode with an lvt PMOS input pair, followed by a class-A
+common-source stage a side (NMOS driver, PMOS source) with 1.4 pF Miller
+capacitors through 400 Ohm poly nulling resistors. It keeps 84.6 dB or more
+across +-0.375 V a side at every corner, so the first sample after a
+full-scale jump is right to 0.03 %. The first stage holds its own output
+common mode with a local loop (two pairs against a replica of the driver),
+and the switched-capacitor CMFB acts on the output sources, referred to a
+replica of the output stage so that the first stage's residual error stays
+off the output common mode.
 
 ## Clock and timing
 
@@ -57,59 +69,68 @@ be steady from the falling clk edge to the rising one.
 
 ## Results
 
-Figures come from the schematic, with estimated wire loads. Only the core
-(docara_core) is drawn so far, and its extracted netlist is not in these
-benches yet (doc/layout.rst gives its own results). All of them are from one
-`signoff run signoff/docara.toml` on the committed design: the tt column is
-its nominal run at tt (1.8 V, 27 C, no mismatch), which `make typical` prints
-too, the worst corner is the worst of tt, ss_hot, ss_cold and ff_cold, and the
-mismatch rows give the statistic over the fixed seeds.
+Every figure below is from the commit that carries the drawn core with its
+shielded routing (362736b). The extracted columns are the `signoff run
+signoff/docara.toml` that `.ci/run` made on a clean clone of that commit: the
+core (docara_core) is simulated from its layout, extracted with capacitance,
+and the other blocks from their netlists. The schematic columns are `signoff
+sim signoff/docara.toml BENCH --schematic` on the same commit, with the same
+corners and mismatch samples. The tt column is the nominal run at tt (1.8 V,
+27 C), worst is the worst of tt, ss_hot, ss_cold and ff_cold, and a mismatch
+row gives mean minus and plus 3 sigma over the fixed seeds.
 
-| Row | Limit | tt | Worst | Run |
-|---|---|---|---|---|
-| settling, error 40 ns after the rising clk edge | at most 0.1 % | 0.0112 % | 0.082 % (ss_hot) | step, `signoff sim` |
-| gain error, mean ± 3 sigma, 20 samples a corner | within ±1.0 % | -0.112 to +0.130 % | +0.177 % (ss_hot) | accuracy, `signoff run` |
-| offset, mean ± 3 sigma, 30 samples at tt | within ±3 mV | -0.106 to +0.104 mV | | accuracy, `signoff run` |
-| sampled CMRR, mean − 3 sigma, 30 samples at tt | at least 50 dB | 67.1 dB | | accuracy, `signoff run` |
-| phase margin, differential loop | at least 60 deg | 84.2 deg | 79.3 deg (ss_cold) | loop |
-| phase margin, CMFB loop | at least 50 deg | 73.2 deg | 70.4 deg (ss_cold) | loop |
-| power at tt, clock generator included | at most 5.4 mW | 4.05 mW | | transfer |
-| model against transistors | at most 2 mV | not built | | model |
-| SFDR on the model (stretch) | at least 66 dB | not built | | model |
-| input-referred noise (stretch) | at most 150 uV | 253 uV, missed | 302 uV (ss_hot) | noise |
-| function at tt, gain against four | within ±1.0 % | 0.0056 % | | transfer |
-| function at every corner | within ±1.0 % | 0.0056 % | 0.021 % (ss_cold) | transfer |
-| start-up after a supply ramp | at most 10 us | 4.3 us | 4.8 us (ss_hot) | startup, `signoff sim` |
-| start-up over 10 samples at tt (project row) | at most 10 us | 4.1 to 4.3 us | | startup, `signoff sim` |
-| reference loop phase margin (project row) | at least 60 deg | 72.0 deg | 65.3 deg (ss_cold) | vref_loop, `signoff sim` |
-| clock non-overlap, switches as load | at least 1.5 ns | 2.57 ns | 1.63 ns (ff_cold) | clocks |
-| output common mode against 0.9 V, mean ± 3 sigma, 30 samples at tt (project row) | within ±25 mV | -3.2 to +23.3 mV | | accuracy, `signoff sim` |
-| output common mode at each corner, no mismatch (project row) | within ±25 mV | +8.4 mV | | accuracy, `signoff sim` at tt only |
-| supply rejection, 1 MHz ripple, 10 samples at tt (stretch) | at least 60 dB | 82.3 dB worst | | psrr, `signoff sim` |
+| Row | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst |
+|---|---|---|---|---|---|
+| settling, 40 ns after the rising clk edge | at most 0.1 % | 0.0050 % | 0.0076 % (ss_hot) | 0.0063 % | 0.0103 % (ss_hot) |
+| gain error, 20 samples a corner | within ±1.0 % | -0.100 to +0.094 % | +0.102 % (ss_cold) | -0.117 to +0.119 % | +0.123 % (ss_cold) |
+| offset, 30 samples at tt | within ±3 mV | -0.078 to +0.068 mV | | -0.070 to +0.084 mV | |
+| sampled CMRR, 30 samples at tt | at least 50 dB | 74.5 dB | | 71.0 dB | |
+| phase margin, differential loop | at least 60 deg | 78.2 deg | 71.3 deg (ss_cold) | 76.8 deg | 70.0 deg (ss_cold) |
+| phase margin, CMFB loop | at least 50 deg | 82.0 deg | 75.9 deg (ss_cold) | 82.4 deg | 75.9 deg (ss_cold) |
+| power at tt, clock generator included | at most 5.4 mW | 4.30 mW | | 4.30 mW | |
+| model against transistors | at most 2 mV | not built | | not built | |
+| SFDR on the model (stretch) | at least 66 dB | not built | | not built | |
+| input-referred noise (stretch, estimate) | at most 150 uV | 222 uV, missed | 224 uV (ss_hot) | 219 uV, missed | 220 uV (ss_hot) |
+| function at tt, gain against four | within ±1.0 % | -0.0039 % | | -0.0021 % | |
+| function at every corner | within ±1.0 % | -0.0039 % | -0.0039 % (tt) | -0.0021 % | -0.0026 % (ff_cold) |
+| start-up after a supply ramp | at most 10 us | 4.0 us | 4.8 us (ss_hot) | 4.0 us | 4.8 us (ss_hot) |
+| clock non-overlap, switches as load | at least 1.5 ns | 1.87 ns | 1.63 ns (ff_cold) | 1.87 ns | 1.63 ns (ff_cold) |
+| first sample after a full-scale jump (project row) | within ±0.1 % | -0.019 % | -0.027 % (ss_hot) | -0.020 % | -0.027 % (ss_hot) |
+| output common mode, 30 samples at tt (project row) | within ±25 mV | -10.8 to +16.7 mV | | -10.3 to +20.1 mV | |
+| output common mode at each corner (project row) | within ±25 mV | -0.5 mV | -7.0 mV (ss_cold) | +2.0 mV | -5.7 mV (ss_cold) |
+| reference loop phase margin (project row) | at least 60 deg | 72.0 deg | 65.3 deg (ss_cold) | 72.0 deg | 65.3 deg (ss_cold) |
+| start-up over 10 samples at tt (project row) | at most 10 us | 4.0 us | | 4.0 to 4.2 us | |
+| supply rejection, 1 MHz, 10 samples at tt (stretch) | at least 60 dB | 79.1 dB worst | | 76.7 dB worst | |
 
-The reference was redesigned after that run. The rows marked `signoff sim`
-depend on it and come from single-bench runs of the new design (`signoff sim
-signoff/docara.toml BENCH --corner CORNER`, with `--samples` as the row asks),
-and the other rows have not been rerun on it.
+The reference's loop does not involve the core, so its two columns are the
+same runs of its schematic.
 
-Some figures that are not rows matter as much. The first sample after a jump
-from minus to plus full scale is off by -1.19 % at tt and -5.39 % at ss_hot
-(accuracy bench, first_sample_err_pct, `signoff sim` at each corner), because
-the OTA's gain at the ends of the swing is 48.9 dB at tt and 37.6 dB at ss_hot
-(`make blocks`). A converter that
-sees a new level every cycle sees that error. The design review keeps it open.
+Some figures that are not rows, from the same extracted run: the delay from
+the rising clk edge to phi2 is 2.9 ns at tt and 3.6 ns at ss_hot (step
+bench), the differential loop crosses over at 49.7 MHz at tt and 40.2 MHz at
+ss_hot, and the sampling-phase margin is 66.3 deg at worst (ss_cold). The OTA
+alone (ota bench, schematic, `make blocks`) keeps 90.0 dB at +-0.375 V a side
+at tt and 84.6 dB at ss_hot. The drawn core passes its own configuration,
+signoff/docara_core.toml, with SIGNOFF PASS: DRC clean in the kit's KLayout
+deck and in Magic, LVS matched, and the differential phase margin on the
+extracted core 70.0 deg at worst (ss_cold). doc/layout.rst describes the
+drawing.
 
 ## Use
 
 Two commands, from the project root:
 
-- `make typical` runs every whole-stage bench at tt on the schematic and prints its figures.
-  (`make blocks` runs the OTA and input-device benches at every corner.)
+- `make typical` draws the core and runs every whole-stage bench at tt on its
+  extraction, and prints the figures. (`make blocks` runs the OTA, input-device
+  and reference benches at every corner.)
 - `make test` runs the tests as CI does: the bench-measurement tests under
-  tests/, then `signoff run signoff/docara.toml`.
+  tests/, then draws the core and runs `signoff run` on every configuration in
+  signoff/ (signoff/docara.toml for the stage, signoff/docara_core.toml for the
+  drawn core).
 
 The project needs `signoff`, the sign-off tool installed on this machine, and
-ngspice with the sky130A PDK under `$PDK_ROOT`. The last line of `signoff run`
+ngspice with the sky130A PDK under `$PDK_ROOT`, and KLayout's Python module
+(`$PYTHON_EXE`, or python3 with the klayout package) to draw the core. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. While parts of the
 specification are still to be built, the run ends SIGNOFF OPEN, and
 signoff/pending lists each open item with its reason.
@@ -120,7 +141,7 @@ signoff/pending lists each open item with its reason.
 |---|---|
 | spice/ | one block a file, one subcircuit a block; spice/gen_caps.py types out docara_caps |
 | benches/ | ngspice decks, one a bench; stage.inc and held.inc place the stage in its testbench |
-| tests/ | tests of the bench measurements against ideal stand-ins with known answers (tests/cases/) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | tests of the bench measurements against ideal stand-ins with known answers (tests/cases/), and the planted faults (tests/faults/) |
+| signoff/ | the two configurations, the locked limits and the pending list |
 | layout/ | the klayout.db script that draws docara_core, and the script of its picture |
 | doc/ | error budget, design review, design notes and the layout of docara_core |
