@@ -17,10 +17,10 @@ vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 .control
 set num_threads=1
 
-* CMFB preset from the bias, as in the accuracy bench
+* CMFB preset from vbp, as in the accuracy bench
 op
-let vbn_op = v(xdut.vbn)
-alterparam cmfb_settled = $&vbn_op
+let vbp_op = v(xdut.vbp)
+alterparam cmfb_settled = $&vbp_op
 reset
 save v(vdd) v(outp) v(outn)
 tran 100n 3u 0 0.1n

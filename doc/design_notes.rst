@@ -152,8 +152,14 @@ lane beyond the vss, bias and vdd trunks, so only the n sides crossed them:
 the first-stage outputs and the loads. The psrr bench read 59.1 dB at tt on
 the extracted core against 156 dB on the schematic. Each differential pair
 is now routed side by side between vss shields in every strip, channel and
-track, which gave 89.6 dB at tt (layout notes) and 76.7 dB at worst over 10
-mismatch samples (final run).
+track, which gave 89.6 dB at tt (layout notes) and 77.0 dB at worst over 10
+mismatch samples (``signoff sim ... psrr --corner tt --samples 10``).
+
+**Supply-rejection bench preset from vbn.** The psrr bench came in while the
+other transient benches still preset the CMFB node from vbn, and kept that
+after the CMFB moved to the output sources, whose control settles near vbp.
+It started 0.4 V off and read 76.7 dB at worst over 10 samples. It now takes
+vbp as the others do (77.0 dB).
 
 **Lower-noise sinks moved the first stage's balance.** Sinks at four times
 the current density halve their transconductance and took the noise estimate

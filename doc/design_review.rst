@@ -249,7 +249,8 @@ began.
      - The psrr bench puts a 20 mV, 1 MHz ripple on vdd over 10 mismatch
        samples. The core's differential nets are routed between shields,
        because a 3.3 fF difference from vdd to one input gave 59 dB.
-     - psrr, final run: 76.7 to 103.9 dB over 10 samples at tt.
+     - psrr over 10 samples at tt, rerun with the vbp preset (``signoff sim``):
+       77.0 to 112.8 dB on the extracted core.
      - closed (stretch row)
    * - L8
      - The loop bench held three copies of the loop-gain block.

@@ -100,10 +100,13 @@ row gives mean minus and plus 3 sigma over the fixed seeds.
 | output common mode at each corner (project row) | within ±25 mV | -0.5 mV | -7.0 mV (ss_cold) | +2.0 mV | -5.7 mV (ss_cold) |
 | reference loop phase margin (project row) | at least 60 deg | 72.0 deg | 65.3 deg (ss_cold) | 72.0 deg | 65.3 deg (ss_cold) |
 | start-up over 10 samples at tt (project row) | at most 10 us | 4.0 us | | 4.0 to 4.2 us | |
-| supply rejection, 1 MHz, 10 samples at tt (stretch) | at least 60 dB | 79.1 dB worst | | 76.7 dB worst | |
+| supply rejection, 1 MHz, 10 samples at tt (stretch) | at least 60 dB | 79.8 dB worst | | 77.0 dB worst | |
 
 The reference's loop does not involve the core, so its two columns are the
-same runs of its schematic.
+same runs of its schematic. The supply-rejection row was rerun with `signoff
+sim signoff/docara.toml psrr --corner tt --samples 10` (and `--schematic`)
+after its bench was given the same CMFB preset as the other transient
+benches; the final run had read 76.7 dB with the old preset.
 
 Some figures that are not rows, from the same extracted run: the delay from
 the rising clk edge to phi2 is 2.9 ns at tt and 3.6 ns at ss_hot (step
