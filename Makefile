@@ -7,7 +7,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 
 PYTHON_EXE ?= python3
 
-.PHONY: typical blocks test bench-tests signoff caps gds layout-png signoff-core
+.PHONY: typical blocks test bench-tests signoff caps gds layout-png signoff-core plots
 
 # the whole stage at tt with the extracted core, no mismatch
 typical: gds
@@ -44,3 +44,8 @@ signoff-core: gds
 # the layout picture in doc/
 layout-png: gds
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/docara_core.gds doc/docara_core_layout.png
+
+# the datasheet plots in doc/, from the transfer, step and loop benches at tt
+plots: gds
+	@$(PYTHON_EXE) -c "import matplotlib" 2>/dev/null || $(PYTHON_EXE) -m pip install --quiet matplotlib
+	SIGNOFF=$(SIGNOFF) $(PYTHON_EXE) doc/plot_datasheet.py

@@ -3,6 +3,8 @@ Docara loop: differential and common-mode loop gains in evaluation, differential
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * Loop gain by double injection at each probe: a voltage run and a current run give
 * the forward gain and both port impedances, so the loading at the break is kept.
@@ -83,6 +85,7 @@ foreach index 1 2 3 4
   let loop_gain = -forward*z_load/(z_load + z_return)
   let loop_mag = mag(loop_gain)
   let loop_phase = 180/pi*cph(loop_gain)
+  wrdata loop_{$loop}.dat loop_mag loop_phase
   let dc_gain_db = db(loop_mag[0])
   meas ac f_cross_$loop when loop_mag=1 fall=1
   meas ac phase_cross_$loop find loop_phase at=f_cross_$loop

@@ -67,5 +67,17 @@ meas tran outn_min min v(outn) from=600n to=650n
 meas tran t_hold when v(xdut.phi1e)=$&half fall=7
 meas tran nodea_p find v(xdut.ap) at=$&t_hold
 meas tran nodea_n find v(xdut.an) at=$&t_hold
+
+* 550 to 700 ns on a 0.1 ns grid for the datasheet plot
+set tran_plot = $curplot
+setplot new
+let time = 550n + 0.1n*vector(1501)
+setscale time
+let vdiff = interpolate({$tran_plot}.vdiff)
+let error_pct = 100*abs(vdiff - {$tran_plot}.vout_final)/abs({$tran_plot}.step_size)
+set wr_singlescale
+set wr_vecnames
+wrdata step_settle.dat vdiff error_pct
+setplot $tran_plot
 .endc
 .end

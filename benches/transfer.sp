@@ -102,5 +102,16 @@ if isupply lt 0
   let power_mw = -1000*isupply*vsupply_avg
   echo "power_mw = $&power_mw"
 end
+
+* levels for the datasheet plot, in a plot of their own with vin as the scale
+set tran_plot = $curplot
+setplot new
+let vin = {$tran_plot}.vin
+let vout = {$tran_plot}.vout
+setscale vin
+set wr_singlescale
+set wr_vecnames
+wrdata transfer_levels.dat vout
+setplot $tran_plot
 .endc
 .end
