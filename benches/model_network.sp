@@ -1,0 +1,58 @@
+Docara model parameters: capacitor unit, node-A capacitance and clk-to-phase delays
+.include spice/docara_network.spice
+
+vsupply vdd 0 {vdd}
+vcm vcm 0 0.9
+va va 0 0.5
+
+* one array unit alone
+vunit unit 0 dc 0 ac 1
+xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* the network with node A driven in antiphase, as the differential signal moves it
+vinp inp 0 0.9
+vinn inn 0 0.9
+vout_p outp 0 0.9
+vout_n outn 0 0.9
+vap ap 0 dc 0.5 ac 0.5
+van an 0 dc 0.5 ac 0.5 180
+xnetwork vdd 0 inp inn ap an outp outn vcm va
++ phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb docara_network
+
+* clk through the 200 Ohm driver; high at the operating point, so the AC run is in evaluation
+vclk clksrc 0 pulse({vdd} 0 20n 0.2n 0.2n 49.8n 100n)
+rclk clksrc clk 200
+xclock vdd 0 clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb docara_clock
+
+.control
+set num_threads=1
+
+op
+ac lin 1 1e6 1e6
+let unit_f = abs(imag(i(vunit)))/(2*pi*1e6)
+let node_a_p = abs(imag(i(vap)))/(2*pi*1e6*0.5)
+let node_a_n = abs(imag(i(van)))/(2*pi*1e6*0.5)
+echo "unit_f = $&unit_f"
+echo "node_a_p_f = $&node_a_p"
+echo "node_a_n_f = $&node_a_n"
+
+* delays from the clk port at half supply: rising edge at 70 ns, falling edge at 120 ns
+tran 0.02n 180n
+meas tran vdd_level find v(vdd) at=1n
+let half = vdd_level/2
+meas tran t_rise when v(clk)=$&half rise=1
+meas tran t_fall when v(clk)=$&half fall=2
+meas tran t_held when v(phi1e)=$&half fall=1 from=$&t_rise
+meas tran t_eval when v(phi2)=$&half rise=1 from=$&t_rise
+meas tran t_hold when v(phi2e)=$&half fall=1 from=$&t_fall
+meas tran t_track when v(phi1)=$&half rise=1 from=$&t_fall
+let sample_ns = 1e9*(t_held - t_rise)
+let eval_ns = 1e9*(t_eval - t_rise)
+let hold_ns = 1e9*(t_hold - t_fall)
+let track_ns = 1e9*(t_track - t_fall)
+echo "sample_ns = $&sample_ns"
+echo "eval_ns = $&eval_ns"
+echo "hold_ns = $&hold_ns"
+echo "track_ns = $&track_ns"
+.endc
+.end
