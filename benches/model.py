@@ -157,7 +157,8 @@ def fit_ota(figures):
 
 
 def fit_network(figures, ota):
-    unit, node_p, node_n = require(figures, ["unit_f", "node_a_p_f", "node_a_n_f"], "network")
+    unit, node_p, node_n, plate_p, plate_n = require(
+        figures, ["unit_f", "node_a_p_f", "node_a_n_f", "plate_p_f", "plate_n_f"], "network")
     sample, evaluate, hold, track = require(
         figures, ["sample_ns", "eval_ns", "hold_ns", "track_ns"], "network")
     drawn = (C1_UNITS + C2_UNITS) * unit
@@ -166,6 +167,7 @@ def fit_network(figures, ota):
         "C21": C2_UNITS * unit, "C22": C2_UNITS * unit,
         "C31": C3_UNITS * unit, "C32": C3_UNITS * unit,
         "CP1": node_p - drawn + ota["cin"], "CP2": node_n - drawn + ota["cin"],
+        "CB1": plate_p - C1_UNITS * unit, "CB2": plate_n - C1_UNITS * unit,
         "T_SAMPLE_NS": sample, "T_EVAL_NS": evaluate,
         "T_HOLD_NS": hold, "T_TRACK_NS": track,
     }

@@ -9,9 +9,10 @@ va va 0 0.5
 vunit unit 0 dc 0 ac 1
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* the network with node A driven in antiphase, as the differential signal moves it
-vinp inp 0 0.9
-vinn inn 0 0.9
+* the network with node A driven in antiphase, as the differential signal moves it, and
+* the inputs likewise for the C1 plates in sampling
+vinp inp 0 dc 0.9 ac 0
+vinn inn 0 dc 0.9 ac 0
 vout_p outp 0 0.9
 vout_n outn 0 0.9
 vap ap 0 dc 0.5 ac 0.5
@@ -19,8 +20,10 @@ van an 0 dc 0.5 ac 0.5 180
 xnetwork vdd 0 inp inn ap an outp outn vcm va
 + phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb docara_network
 
-* clk through the 200 Ohm driver; high at the operating point, so the AC run is in evaluation
-vclk clksrc 0 pulse({vdd} 0 20n 0.2n 0.2n 49.8n 100n)
+* clk through the 200 Ohm driver, high at the operating point (evaluation) until
+* clk_start is set to 0 for the sampling run
+.param clk_start={vdd}
+vclk clksrc 0 pulse({clk_start} {vdd-clk_start} 20n 0.2n 0.2n 49.8n 100n)
 rclk clksrc clk 200
 xclock vdd 0 clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb docara_clock
 
@@ -54,5 +57,20 @@ echo "sample_ns = $&sample_ns"
 echo "eval_ns = $&eval_ns"
 echo "hold_ns = $&hold_ns"
 echo "track_ns = $&track_ns"
+
+* C1 plates in sampling: C1 itself to node A, held by its source, and the plate's parasitics
+alterparam clk_start=0
+reset
+alter vap acmag=0
+alter van acmag=0
+alter vinp acmag=0.5
+alter vinn acmag=0.5
+alter vinn acphase=180
+op
+ac lin 1 1e6 1e6
+let plate_p = abs(imag(i(vinp)))/(2*pi*1e6*0.5)
+let plate_n = abs(imag(i(vinn)))/(2*pi*1e6*0.5)
+echo "plate_p_f = $&plate_p"
+echo "plate_n_f = $&plate_n"
 .endc
 .end

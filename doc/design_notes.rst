@@ -372,3 +372,23 @@ output common mode read 312 mV low at 600 ns. The start-up circuit does not act
 on this state, because vcm stays above its threshold. The whole-stage benches
 now give the solver a nodeset near the working state of the reference. A supply
 ramp from zero (startup bench) does not reach that solution.
+
+Model
+-----
+
+**The settling pole from two poles was too fast.** The first model took its
+evaluation pole as the slower root of a loop with the OTA's gain-bandwidth and
+its second pole (322 MHz and 203 MHz at tt, model bench). At beta = 0.16 that
+loop is critically damped, so the root gave 1.6 ns, while the extracted stage
+settles its last 0.1 % with about 3 ns after 2.9 ns of phase delay and about
+6 ns of slewing (step bench, tt, and the settling plot in the datasheet). The
+measured second pole belongs to the OTA on a plain capacitive load; in the
+loop, the feedback network and the switches add delay that it does not show.
+The model now settles on the closed loop's Elmore time constant,
+1/(2 pi beta GBW), which the second pole leaves unchanged, and it warns when a
+loop crosses over above that pole, where one pole no longer describes it.
+
+**Decks of the model bench read vectors from the wrong plot.** The OTA block
+bench computed its operating-point check before an AC run and tested it after,
+when ngspice had moved on to the AC plot, so every level read as off. The check
+is now stored in a variable before the AC run, as the ota bench does.

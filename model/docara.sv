@@ -8,7 +8,7 @@
 `timescale 1ns / 1ps
 
 module docara #(
-    // capacitors a side (C11, C21, C31 on the p side), node-A parasitics
+    // capacitors a side (C11, C21, C31 on the p side), node-A and C1-plate parasitics
     parameter real C11 = 1.0e-12,
     parameter real C12 = 1.0e-12,
     parameter real C21 = 0.25e-12,
@@ -17,6 +17,8 @@ module docara #(
     parameter real C32 = 1.0e-12,
     parameter real CP1 = 0.0,
     parameter real CP2 = 0.0,
+    parameter real CB1 = 0.0,
+    parameter real CB2 = 0.0,
 
     // references: C2 returns to V_CM in sampling, C3 to V_A in evaluation
     parameter real V_CM = 0.9,
@@ -95,14 +97,16 @@ module docara #(
     clip = (v > high) ? high : ((v < -high) ? -high : v);
   endfunction
 
-  // closed-loop pole of a loop with gain-bandwidth beta*GBW and a second pole
+  // One pole at the closed loop's Elmore time constant 1/(beta GBW), which the second pole
+  // leaves unchanged. A loop whose second pole sits below its crossover (under about 45
+  // degrees of margin) rings, which one pole cannot show, so we warn once.
+  logic ringing_reported = 1'b0;
   function automatic real loop_tau_ns(input real beta);
-    real wu, wp, disc;
-    wu = TWO_PI * GBW_HZ * beta;
-    wp = TWO_PI * P2_HZ;
-    disc = 1.0 - 4.0 * wu / wp;
-    if (disc > 0.0) loop_tau_ns = 1.0e9 / (0.5 * wp * (1.0 - $sqrt(disc)));
-    else loop_tau_ns = 1.0e9 / (0.5 * wp);
+    if (P2_HZ < beta * GBW_HZ && !ringing_reported) begin
+      $warning("docara: crossover %0.3g Hz above the second pole at %0.3g Hz", beta * GBW_HZ, P2_HZ);
+      ringing_reported = 1'b1;
+    end
+    loop_tau_ns = 1.0e9 / (TWO_PI * GBW_HZ * beta);
   endfunction
 
   // solves F0 + F1 v + ota_input(v) = 0 by Newton steps from v
@@ -134,7 +138,7 @@ module docara #(
   function automatic void evaluation_terms();
     e_sp = C11 + C21 + CP1;
     e_sn = C12 + C22 + CP2;
-    e_d = C11 + C12 - C11 * C11 / e_sp - C12 * C12 / e_sn;
+    e_d = C11 + C12 + CB1 + CB2 - C11 * C11 / e_sp - C12 * C12 / e_sn;
     e_r = q_island + C11 * (q_ap + C21 * V_OCM) / e_sp + C12 * (q_an + C22 * V_OCM) / e_sn;
     e_m = C11 * C21 / (2.0 * e_sp) - C12 * C22 / (2.0 * e_sn);
   endfunction
@@ -170,7 +174,7 @@ module docara #(
     sampling_nodes(v_od);
     q_ap = C11 * (v_xp - inp) + C21 * (v_xp - V_CM) + CP1 * v_xp;
     q_an = C12 * (v_xn - inn) + C22 * (v_xn - V_CM) + CP2 * v_xn;
-    q_island = C11 * (inp - v_xp) + C12 * (inn - v_xn);
+    q_island = C11 * (inp - v_xp) + C12 * (inn - v_xn) + CB1 * inp + CB2 * inn;
     phase = HOLD;
   endtask
 
