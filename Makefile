@@ -4,10 +4,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAGE_BENCHES := transfer step accuracy loop vref_loop startup clocks noise
 BLOCK_BENCHES := ota pmos_lvt vref
 CORNERS := tt ss_hot ss_cold ff_cold
+MODEL_BENCHES := docara_tb docara_reset_tb
 
 PYTHON_EXE ?= python3
 
-.PHONY: typical blocks test bench-tests signoff caps gds layout-png signoff-core plots
+.PHONY: typical blocks test bench-tests model-test signoff caps gds layout-png signoff-core plots
 
 # the whole stage at tt with the extracted core, no mismatch
 typical: gds
@@ -25,6 +26,14 @@ test: bench-tests signoff
 
 bench-tests:
 	python3 -m pytest -q tests
+
+# the real-number model's testbenches under Icarus Verilog
+model-test:
+	@mkdir -p build/model
+	@for bench in $(MODEL_BENCHES); do \
+	  iverilog -g2012 -o build/model/$$bench.vvp model/$$bench.sv model/docara.sv || exit 1; \
+	  vvp -n build/model/$$bench.vvp || exit 1; \
+	done
 
 # every configuration in signoff/, each ending on its own verdict line
 signoff: gds
