@@ -167,6 +167,8 @@ module docara #(
     ready = 1'b0;
     tau_ns = loop_tau_ns((C31 + C32) / (C11 + C12 + C21 + C22 + C31 + C32 + CP1 + CP2));
     phase = SAMPLING;
+    outp = V_OCM;
+    outn = V_OCM;
   end
 
   // end of sampling: C3 leaves node A, the input is held on C1
@@ -199,23 +201,29 @@ module docara #(
     phase = SAMPLING;
   endtask
 
-  // clk edges; an edge out of x or z is no edge
+  // clk edges; an edge out of x or z is no edge, and a fall that ends no evaluation
+  // (out of x at power-up) leaves the stage in sampling
   always @(clk) begin
-    if (clk === 1'b1 && clk_seen_low) begin
+    if (clk === 1'b1 && clk_seen_low && phase == SAMPLING) begin
       cycles = cycles + 1;
       if (cycles >= STARTUP_CYCLES) ready = 1'b1;
       #(T_SAMPLE_NS) end_sampling();
       #(T_EVAL_NS - T_SAMPLE_NS) start_evaluation();
     end else if (clk === 1'b0) begin
       clk_seen_low = 1'b1;
-      #(T_HOLD_NS) end_evaluation();
-      #(T_TRACK_NS - T_HOLD_NS) start_sampling();
+      if (phase == EVALUATION) begin
+        #(T_HOLD_NS) end_evaluation();
+        #(T_TRACK_NS - T_HOLD_NS) start_sampling();
+      end
     end
   end
 
   // slew, then one pole, towards the phase's target
   always #(STEP_NS) begin : settle
     real step_v, limit;
+
+    // a clk held at 0 from time 0 gives no event, yet its first rise is an edge
+    if (clk === 1'b0) clk_seen_low = 1'b1;
     if (phase == SAMPLING) target = sampling_target();
     if (phase != HOLD) begin
       step_v = (target - v_od) * (1.0 - $exp(-STEP_NS / tau_ns));

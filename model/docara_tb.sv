@@ -307,11 +307,9 @@ module docara_tb;
   integer misses = 0;
   integer failed = 0;
 
-  // The model accepts a rising edge only after it has seen clk change to 0. A clk that
-  // is 0 from time 0 without an event, as in docara_drive.sv, loses its first rising edge,
-  // so ready comes one edge late. Kept as a listed miss until the model is fixed.
+  // no check is a listed miss at present
   function automatic bit expected_miss(input string name);
-    return name == "ready_startup";
+    return 1'b0;
   endfunction
 
   task automatic check(input string name, input bit ok, input string detail);

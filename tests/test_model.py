@@ -42,10 +42,7 @@ def test_model_bench(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     assert "SUMMARY: PASS" in result.stdout
     lines = result.stdout.splitlines()
-    failures = [line for line in lines if line.startswith("FAIL")]
-    # the one listed miss: the model drops the first rising edge of a clk that starts at 0
-    assert len(failures) == 1 and failures[0].startswith("FAIL ready_startup:")
-    assert failures[0].endswith("(expected miss)")
+    assert not [line for line in lines if line.startswith("FAIL")]
     assert sum(line.startswith("PASS") for line in lines) >= 20
 
 
@@ -87,7 +84,8 @@ WRONG_MODELS = {
     "half_output": ([("outp = V_OCM + v_od / 2.0;", "outp = V_OCM + v_od / 4.0;"),
                      ("outn = V_OCM - v_od / 2.0;", "outn = V_OCM - v_od / 4.0;")],
                     "ideal_positive"),
-    "swapped_edges": ([("if (clk === 1'b1 && clk_seen_low)", "if (clk === 1'b0 && clk_seen_low)"),
+    "swapped_edges": ([("if (clk === 1'b1 && clk_seen_low && phase == SAMPLING)",
+                        "if (clk === 1'b0 && clk_seen_low && phase == SAMPLING)"),
                        ("end else if (clk === 1'b0) begin", "end else if (clk === 1'b1) begin")],
                       "edge_high_change_first_fall"),
     "half_open_loop_gain": ([("ota_input = v / A0 +", "ota_input = v / (2.0 * A0) +")],
