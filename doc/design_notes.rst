@@ -392,3 +392,11 @@ loop crosses over above that pole, where one pole no longer describes it.
 bench computed its operating-point check before an AC run and tested it after,
 when ngspice had moved on to the AC plot, so every level read as off. The check
 is now stored in a variable before the AC run, as the ota bench does.
+
+**The model lost the first rising clk edge.** The model took a rising edge
+only after it had seen clk change to 0, and a clk that is 0 from time 0 gives
+no such change, so the first cycle was dropped and ready came one edge late
+(model testbench, ready_startup). A clk fall out of x at power-up also ran the
+end of an evaluation that had not happened. The model now also takes a clk
+held at 0 as seen low, and a fall that ends no evaluation leaves it in
+sampling.

@@ -43,8 +43,10 @@ First review
        first sample apart; the step bench takes its final value from a
        stretched evaluation phase.
      - accuracy: gain_err_pct 0.0058 % and first_sample_err_pct -1.19 % at tt.
-       The phase-by-phase model is still to be built.
-     - closed in the benches; the model part stays with the model
+       The model carries the term as (1/beta)(vod2 - vod1)/A(vod) in each
+       evaluation, and its testbench checks it against that formula
+       (finite_first_sample, within 10 %).
+     - closed
    * - R3
      - With C1 tied to a reference in evaluation, node A follows the input
        common mode and the OTA's common-mode-dependent offset is not cancelled.
@@ -159,11 +161,11 @@ Second review
      - serious
      - Sampling while clk is low, evaluation while clk is high, the converter's
        sample on the falling clk edge. Every bench is timed from clk by that
-       rule, and the README states it. The model will follow it too (listed
-       with the model in signoff/pending).
+       rule, and the README and the datasheet state it. The model follows it.
      - accuracy and transfer read each result at the falling clk edge; the
        first-sample figure would show a half-cycle mix-up as the phase-1
-       output.
+       output. The model's testbench moves the input while clk is high and
+       checks that it appears only at the second falling edge.
      - fixed
 
 Review of the first whole stage
@@ -239,10 +241,10 @@ began.
    * - L6
      - From an operating point the stage needs about nine cycles.
      - minor
-     - The datasheet is to give the cycles after power-up with the startup
-       figure.
+     - The datasheet gives 100 clk cycles after power-up, against the startup
+       figure, and the model's ready output rises after 100 rising edges.
      - startup, final run: 4.8 us at worst.
-     - with the datasheet
+     - closed
    * - L7
      - The supply rejection was not stated.
      - minor

@@ -1,0 +1,415 @@
+Docara datasheet
+================
+
+Docara is a fully differential switched-capacitor gain stage of four in SKY130
+(sky130A) for the front end of an instrumentation readout chip. It samples a
+0.25 Vpp differential input every 100 ns and drives a 10-bit, 10 MS/s converter
+with a 1 Vpp differential output at a 0.9 V common mode, settled to 0.1 %
+within 40 ns of evaluation. The stage uses the three-capacitor topology with a
+hold capacitor C3 and correlated double sampling, so the OTA's offset is
+stored in sampling and cancelled in evaluation. There is no offset or gain
+trim, and every figure below is untrimmed.
+
+Every block is hand-written SPICE on the kit's devices. The core
+(docara_core: the two-stage OTA with its switched-capacitor CMFB) is drawn by
+a klayout.db script and simulated from its extraction (capacitance only). The
+other blocks (bias, bandgap reference, clock generator, switches and the MIM
+capacitor array) are simulated from their netlists with estimated wire loads.
+A real-number SystemVerilog model (model/docara.sv) stands in for the stage in
+the chip's simulations.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - supply
+     - ground
+   * - inp, inn
+     - input
+     - differential input, 0.25 Vpp full scale, 0.9 V common mode, from a
+       100 Ohm source
+   * - outp, outn
+     - output
+     - differential output, 1 Vpp full scale, 0.9 V common mode, 1 pF
+       converter load on each
+   * - clk
+     - input
+     - 10 MHz clock, low for sampling and high for evaluation
+   * - ibias
+     - input
+     - 20 uA reference current into the pin
+
+Operating conditions are -40 to 85 C and the supply range above.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 66
+
+   * - clk
+     - Phase
+     - What happens
+   * - low
+     - sampling
+     - C1 tracks the input; the output holds the last result through C3 and
+       moves by the input, vod1 = ((C2 + C3) vod2 - C1 vid) / C3
+   * - rising edge
+     - end of sampling
+     - the input is taken when phi1e falls, 0.22 to 0.43 ns after the edge
+       (ff_cold to ss_cold)
+   * - high
+     - evaluation
+     - the charge of C1 moves onto C2, and the output settles to four times
+       the input taken at the rising edge
+   * - falling edge
+     - converter sample
+     - the converter samples outp and outn on this edge; phi2e falls 0.26 to
+       0.50 ns later, so the stage holds its result through the edge
+
+A result is read half a cycle after its input is taken: the level present
+at rising edge k appears at falling edge k. An input must be steady while
+clk is low and settled by the rising edge, and it may change while clk is
+high. Evaluation is counted from the rising clk edge at the pin, so the delay
+to phi2 (2.30 ns at ff_cold to 3.95 ns at ss_cold) comes out of the 40 ns.
+The delays after the edges are from the network block bench of the model bench
+(the clock generator with the switches as load), the delay to phi2 from the
+step bench, both in the run of the performance table.
+
+After power-up the stage needs 100 clk cycles (10 us at 10 MHz) before its
+output can be used. The start-up rows measure 4.8 us at worst from the start
+of a 1 us supply ramp (ss_hot) and 4.2 us at worst over 10 mismatch samples
+at tt. The model's ready output rises after 100 rising clk edges.
+
+Performance
+-----------
+
+Every figure in this section is from the ``signoff run`` that ``.ci/run``
+made on a clean clone of commit 2fe9ab6, unless a line names another run. Its
+verdicts were SIGNOFF PASS for signoff/docara.toml and for
+signoff/docara_core.toml. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V,
+85 C, slow passives), ss_cold (1.62 V, -40 C, slow passives) and ff_cold
+(1.98 V, -40 C, fast passives). Worst is the worst of the four. A mismatch
+row gives mean minus and plus 3 sigma over its fixed-seed samples. The source
+column says what was simulated: the extracted core means docara_core from its
+layout, extracted with capacitance, with the other blocks as netlists; the
+model means model/docara.sv with the parameters that the model bench fitted
+at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 13 17 20 20
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst
+     - Source
+   * - settling, 40 ns after the rising clk edge, 1 Vpp step
+     - at most 0.1 %
+     - 0.0063 %
+     - 0.0103 % (ss_hot)
+     - extracted core
+   * - gain error against four, 20 samples a corner
+     - within ±1.0 %
+     - -0.117 to +0.119 %
+     - +0.123 % (ss_cold)
+     - extracted core, mismatch
+   * - input-referred offset, 30 samples
+     - within ±3 mV
+     - -0.070 to +0.084 mV
+     - tt only
+     - extracted core, mismatch
+   * - sampled CMRR, 100 mV common-mode step, 30 samples
+     - at least 50 dB
+     - 71.0 dB
+     - tt only
+     - extracted core, mismatch
+   * - phase margin, differential loop at the gain-of-four feedback factor
+     - at least 60 deg
+     - 76.8 deg
+     - 70.0 deg (ss_cold)
+     - extracted core
+   * - phase margin, CMFB loop in evaluation
+     - at least 50 deg
+     - 82.4 deg
+     - 75.9 deg (ss_cold)
+     - extracted core
+   * - power, clock generator included
+     - at most 5.4 mW
+     - 4.30 mW
+     - tt only
+     - extracted core
+   * - model against transistors, 16-level ramp
+     - at most 2 mV
+     - 0.021 mV
+     - 0.032 mV (ff_cold)
+     - model and extracted core
+   * - SFDR, 1 MHz full-scale sine (stretch)
+     - at least 66 dB
+     - 108.2 dB
+     - 96.4 dB (ss_hot)
+     - model
+   * - input-referred noise, estimate from .noise (stretch)
+     - at most 150 uV
+     - 219 uV, missed
+     - 220 uV (ss_hot), missed
+     - extracted core
+   * - gain of the whole stage against four, 16-level staircase
+     - within ±1.0 %
+     - -0.0021 %
+     - -0.0026 % (ff_cold)
+     - extracted core
+   * - start-up after a 1 us supply ramp
+     - at most 10 us
+     - 4.0 us
+     - 4.8 us (ss_hot)
+     - extracted core
+   * - start-up, 10 samples
+     - at most 10 us
+     - 4.0 to 4.2 us
+     - tt only
+     - extracted core, mismatch
+   * - clock non-overlap, switches as load
+     - at least 1.5 ns
+     - 1.87 ns
+     - 1.63 ns (ff_cold)
+     - clock generator netlist in the stage
+   * - first sample after a full-scale jump, against the level held
+     - within ±0.1 %
+     - -0.020 %
+     - -0.027 % (ss_hot)
+     - extracted core
+   * - output common mode against 0.9 V, 30 samples
+     - within ±25 mV
+     - -10.3 to +20.1 mV
+     - tt only
+     - extracted core, mismatch
+   * - output common mode against 0.9 V
+     - within ±25 mV
+     - +2.0 mV
+     - -5.7 mV (ss_cold)
+     - extracted core
+   * - reference loop phase margin
+     - at least 60 deg
+     - 72.0 deg
+     - 65.3 deg (ss_cold)
+     - reference netlist
+   * - supply rejection, 20 mV ripple at 1 MHz, 10 samples (stretch)
+     - at least 60 dB
+     - 77.0 dB worst, 77.0 to 112.8 dB
+     - tt only
+     - extracted core, mismatch
+
+The first three limits in the table are the specification's binding rows, as
+are both phase margins, power and the model's agreement. SFDR and noise are
+its stretch rows. Function, start-up and clock non-overlap are its rows on the
+transistors. The first-sample error, the output common mode, the reference's
+margin, start-up under mismatch and supply rejection are the project's own
+rows. Noise is the one row missed: 219 uV at tt against 150 uV. ngspice has
+no periodic noise analysis, so the figure is an estimate from two .noise runs
+with the phase lines held, and the sampled charge on the node-A island (error
+budget, Noise). The sinks of the first stage give most of it, and a quieter
+first stage needs more headroom at its fold nodes than 1.62 V leaves.
+
+Further figures of the same run, which are not rows: the delay from the rising
+clk edge to phi2 is 2.30 ns at ff_cold, 2.88 ns at tt and 3.95 ns at ss_cold
+(step bench); the output slews for 4.8 to 6.9 ns after phi2 rises; the
+differential loop crosses over at 49.7 MHz at tt and 40.2 MHz at ss_hot; the
+loop in sampling keeps 66.3 deg at worst (ss_cold). Power is 4.30 mW at tt
+only, because its row is held there; the design review records 5.27 mW at
+ff_cold from the run of commit 362736b.
+
+Plots
+-----
+
+The first three are of the extracted core at tt, drawn by ``make plots``
+(doc/plot_datasheet.py, from the transfer, step and loop benches) at commit
+e384dfc, whose netlists and layout are those of the run above. The footnote
+of each plot names the commit that drew it. ``make layout-png`` draws the
+layout.
+
+.. image:: datasheet_transfer.png
+
+The transfer over the 16-level staircase, each level read at the falling clk
+edge of its fourth cycle. The residual against four times the input is an
+output offset of 0.02 mV and a gain error of -0.002 %.
+
+.. image:: datasheet_step.png
+
+A 1 Vpp output step with the evaluation phase stretched. Before the step the
+output shows the sampling excursion. The output slews for about 6 ns after
+phi2 rises and is within 0.0063 % of its final value 40 ns after the rising
+clk edge.
+
+.. image:: datasheet_loop.png
+
+The differential loop at the gain-of-four feedback factor and the CMFB loop,
+both in evaluation, by double injection at the break (loop bench).
+
+.. image:: docara_core_layout.png
+
+docara_core as drawn, 146.2 um by 163.5 um (doc/layout.rst).
+
+The model
+---------
+
+model/docara.sv is a real-number SystemVerilog model of the stage for the
+chip's simulations (module ``docara``, ports clk, inp, inn, outp and outn as
+reals, and ready). It moves charge phase by phase as the stage does and is
+timed from clk by the rule above. Its terms follow "A fully differential
+switched capacitor amplifier: modelling and parameter evaluation", section 4:
+C11, C21 and C31 are C1, C2 and C3 of the p side, C12, C22 and C32 those of the
+n side, V_CM is the reference that C2 returns to in sampling and V_OCM the
+output common mode. Our stage differs from the paper's in two ways. S2 joins
+the C1 bottom plates in evaluation instead of tying them to V_CM, and C3
+returns to its own reference V_A (0.5 V), which holds node A in both phases.
+
+While clk is low, each side's node A, together with C3, keeps its charge, C1
+follows the input and C2 sits on V_CM. With equal sides this gives the
+sampling output vod1 = ((C2 + C3) vod2 - C1 vid) / C3, clipped at the OTA's
+output limits. At the rising edge the node-A charges and the charge of the
+joined C1 plates are frozen, and in evaluation the model solves the charge
+equations of both sides with their own capacitors, node-A parasitics (CP1,
+CP2) and plate parasitics (CB1, CB2), together with the OTA's input for the
+output it gives. The target is therefore the charge transfer less
+(1/beta)(vod2 - vod1)/A(vod), with A taken against output level from the
+OTA's measured transfer, plus a residual offset (V_OS_RESIDUAL, zero unless
+set). A mismatch of the capacitors and the input common mode act through the
+same equations. With the plates joined, the gain with unequal sides is
+2 C11 C12 / ((C11 + C12) C2) (plate parasitics raise it slightly), and the
+input common mode does not reach the differential output once it has
+settled. The paper's common-mode term (its equation 34) comes from tying C1
+to V_CM in evaluation, which S2 avoids, so in the model a common-mode step
+reaches only the first sample after it, through the finite gain. The output
+approaches its target at the slew rate and then with one pole at
+1/(2 pi beta GBW).
+
+The model bench (``signoff/docara.toml``, bench model, benches/model.py)
+takes the parameters at each corner from two block benches that it runs on
+the same netlists as the stage. benches/model_ota.sp holds the extracted core
+open loop with the stage's evaluation load and reads its gain at nine output
+levels from -1 V to +1 V, the gain-bandwidth, the second pole, the input
+capacitance, the slew rate and the output limits under overdrive.
+benches/model_network.sp reads one capacitor unit, the capacitance of node A
+in evaluation and of the C1 plates in sampling, and the clk-to-phase delays of
+the clock generator loaded by the switches. The capacitor unit counts are the
+drawn ones (C1 and C3 four units, C2 one) and are fixed in the model. The
+bench then runs the model under Icarus and the extracted stage on the same
+16-level ramp, with a new level every cycle, and reads both at the falling
+clk edges from 400 ns to 1900 ns.
+
+The parameters that the model bench fitted in the run of commit 2fe9ab6:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - A0, gain at mid scale
+     - 39,400
+     - 31,300
+     - 57,200
+     - 52,000
+   * - K3, cubic term of the OTA's input (V/V^3)
+     - 5.0e-6
+     - 19.7e-6
+     - 6.9e-6
+     - 1.5e-6
+   * - incremental gain at ±1 V output, from A0 and K3
+     - 87.9 dB
+     - 80.8 dB
+     - 88.4 dB
+     - 92.5 dB
+   * - GBW_HZ
+     - 322 MHz
+     - 258 MHz
+     - 362 MHz
+     - 438 MHz
+   * - P2_HZ, where the OTA's phase reaches -135 deg
+     - 203 MHz
+     - 181 MHz
+     - 261 MHz
+     - 247 MHz
+   * - SLEW_V_PER_NS, differential
+     - 0.185
+     - 0.153
+     - 0.155
+     - 0.227
+   * - capacitor unit (C2)
+     - 250.0 fF
+     - 283.5 fF
+     - 283.5 fF
+     - 218.7 fF
+   * - CP1, CP2, node A less C1 and C2, with the OTA's input
+     - 324 fF
+     - 334 fF
+     - 277 fF
+     - 307 fF
+   * - CB1, CB2, C1 plate to ground
+     - 103 fF
+     - 107 fF
+     - 95 fF
+     - 98 fF
+   * - T_EVAL_NS, clk to phi2
+     - 2.80
+     - 3.53
+     - 3.89
+     - 2.25
+   * - model_err_mv, model against the extracted stage
+     - 0.021
+     - 0.021
+     - 0.011
+     - 0.032
+   * - sfdr_db on the model
+     - 108.2
+     - 96.4
+     - 105.8
+     - 118.5
+
+V_OS fits below 1 nV at every corner, because the sides match without
+mismatch. The SFDR falls where K3 is largest, at ss_hot. On the ramp the
+model and the stage differ by at most 32 uV. That is about the stage's own
+residual against four times the input (0.002 to 0.023 mV at tt in
+datasheet_transfer.png), which the model, with matched sides, does not have.
+
+The planted fault c1_unit (tests/faults/c1_unit.patch) types C1 of the n side
+with three units. The model keeps four, so in the faults check of the run
+above model_agreement read 83.5 mV at tt and 80.5 to 89.5 mV at the other
+corners, and the row failed as it must. As a check of the model's charge
+equations, the model (commit 05adbdd) was also run with C12 set to three units
+and the other parameters of tt, against the stage of that fault at tt. Both
+gave a slope of 3.435, against 3.429 from 2 C11 C12 / ((C11 + C12) C2) alone,
+and the model was 10.8 to 11.6 mV above the stage at every level. We take that
+offset to be charge injection, which lands on node-A capacitances that now
+differ by one unit and which the model leaves out; it was not simulated
+apart.
+
+model/docara_tb.sv is the model's self-checking testbench (26 checks: gain
+and sign, the sampling edge, the sampling output, finite gain, capacitor
+mismatch, common mode, slew, clipping and ready), and
+model/docara_reset_tb.sv starts clk and the inputs unknown and fails on any
+unknown or non-finite output. ``make model-test`` runs both, and
+tests/test_model.py runs them in CI along with wrong copies of the model that
+each must fail.
+
+The model leaves out noise, the supply, charge injection (which acts only
+through V_OS_RESIDUAL), the dynamics of the output common mode and the input's
+source resistance. It settles with one pole, so it reaches 0.1 % sooner than
+the stage, whose step keeps a slow tail of about 11 ns (datasheet_step.png).
+At the falling clk edge, where the converter samples, both have settled.

@@ -69,15 +69,18 @@ be steady from the falling clk edge to the rising one.
 
 ## Results
 
-Every figure below is from the commit that carries the drawn core with its
-shielded routing (362736b). The extracted columns are the `signoff run
-signoff/docara.toml` that `.ci/run` made on a clean clone of that commit: the
-core (docara_core) is simulated from its layout, extracted with capacitance,
-and the other blocks from their netlists. The schematic columns are `signoff
-sim signoff/docara.toml BENCH --schematic` on the same commit, with the same
-corners and mismatch samples. The tt column is the nominal run at tt (1.8 V,
-27 C), worst is the worst of tt, ss_hot, ss_cold and ff_cold, and a mismatch
-row gives mean minus and plus 3 sigma over the fixed seeds.
+The extracted columns are the `signoff run` that `.ci/run` made on a clean
+clone of commit 2fe9ab6, which ended SIGNOFF PASS on both configurations.
+The core (docara_core) is simulated from its layout, extracted with
+capacitance, and the other blocks from their netlists. The schematic columns
+are `signoff sim signoff/docara.toml BENCH --schematic` on commit 362736b,
+with the same corners and mismatch samples; no netlist or layout has changed
+since. The tt column is the nominal run at tt (1.8 V, 27 C), worst is the
+worst of tt, ss_hot, ss_cold and ff_cold, and a mismatch row gives mean minus
+and plus 3 sigma over the fixed seeds. The model rows compare
+model/docara.sv, with the parameters that the model bench fits at each
+corner, against the extracted stage. doc/datasheet.rst has the same figures
+with their sources, the timing and the model.
 
 | Row | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst |
 |---|---|---|---|---|---|
@@ -88,8 +91,8 @@ row gives mean minus and plus 3 sigma over the fixed seeds.
 | phase margin, differential loop | at least 60 deg | 78.2 deg | 71.3 deg (ss_cold) | 76.8 deg | 70.0 deg (ss_cold) |
 | phase margin, CMFB loop | at least 50 deg | 82.0 deg | 75.9 deg (ss_cold) | 82.4 deg | 75.9 deg (ss_cold) |
 | power at tt, clock generator included | at most 5.4 mW | 4.30 mW | | 4.30 mW | |
-| model against transistors | at most 2 mV | not built | | not built | |
-| SFDR on the model (stretch) | at least 66 dB | not built | | not built | |
+| model against transistors, 16-level ramp | at most 2 mV | | | 0.021 mV | 0.032 mV (ff_cold) |
+| SFDR on the model, 1 MHz full scale (stretch) | at least 66 dB | | | 108.2 dB (model) | 96.4 dB (ss_hot, model) |
 | input-referred noise (stretch, estimate) | at most 150 uV | 222 uV, missed | 224 uV (ss_hot) | 219 uV, missed | 220 uV (ss_hot) |
 | function at tt, gain against four | within ±1.0 % | -0.0039 % | | -0.0021 % | |
 | function at every corner | within ±1.0 % | -0.0039 % | -0.0039 % (tt) | -0.0021 % | -0.0026 % (ff_cold) |
@@ -102,11 +105,14 @@ row gives mean minus and plus 3 sigma over the fixed seeds.
 | start-up over 10 samples at tt (project row) | at most 10 us | 4.0 us | | 4.0 to 4.2 us | |
 | supply rejection, 1 MHz, 10 samples at tt (stretch) | at least 60 dB | 79.8 dB worst | | 77.0 dB worst | |
 
-The reference's loop does not involve the core, so its two columns are the
-same runs of its schematic. The supply-rejection row was rerun with `signoff
-sim signoff/docara.toml psrr --corner tt --samples 10` (and `--schematic`)
-after its bench was given the same CMFB preset as the other transient
-benches; the final run had read 76.7 dB with the old preset.
+The model rows have no schematic column, because the model is compared with
+the extracted stage only. The reference's loop does not involve the core, so
+its two columns are the same runs of its schematic. The schematic figure of
+supply rejection is from `signoff sim signoff/docara.toml psrr --corner tt
+--samples 10 --schematic` on commit 898e478, after its bench was given the
+same CMFB preset as the other transient benches. Noise is the one row
+missed (219 uV against 150 uV); signoff/pending and the datasheet give the
+reason.
 
 Some figures that are not rows, from the same extracted run: the delay from
 the rising clk edge to phi2 is 2.9 ns at tt and 3.6 ns at ss_hot (step
@@ -119,32 +125,50 @@ deck and in Magic, LVS matched, and the differential phase margin on the
 extracted core 70.0 deg at worst (ss_cold). doc/layout.rst describes the
 drawing.
 
+## The model
+
+model/docara.sv is a real-number SystemVerilog model of the stage (module
+`docara`, real inputs and outputs, and a ready output that rises 100 clk
+cycles after power-up). It moves charge phase by phase with per-side
+capacitors and settles with slew and one pole. The model bench
+(benches/model.py, bench model) fits its parameters at each corner from an
+open-loop bench of the extracted core and a bench of the capacitor network,
+then runs the model under Icarus and the extracted stage on one 16-level
+ramp. doc/datasheet.rst describes the model and lists its parameters.
+
 ## Use
 
-Two commands, from the project root:
+From the project root:
 
 - `make typical` draws the core and runs every whole-stage bench at tt on its
   extraction, and prints the figures. (`make blocks` runs the OTA, input-device
   and reference benches at every corner.)
-- `make test` runs the tests as CI does: the bench-measurement tests under
-  tests/, then draws the core and runs `signoff run` on every configuration in
-  signoff/ (signoff/docara.toml for the stage, signoff/docara_core.toml for the
-  drawn core).
+- `make model-test` runs the model's self-checking testbench and its reset
+  test under Icarus Verilog.
+- `make plots` redraws the datasheet's plots from the transfer, step and loop
+  benches at tt (it installs matplotlib with pip if it is missing), and
+  `make layout-png` the picture of the layout.
+- `make test` runs the tests as CI does: the bench-measurement and model tests
+  under tests/, then draws the core and runs `signoff run` on every
+  configuration in signoff/ (signoff/docara.toml for the stage,
+  signoff/docara_core.toml for the drawn core).
 
-The project needs `signoff`, the sign-off tool installed on this machine, and
-ngspice with the sky130A PDK under `$PDK_ROOT`, and KLayout's Python module
-(`$PYTHON_EXE`, or python3 with the klayout package) to draw the core. The last line of `signoff run`
-is its verdict, and only SIGNOFF PASS is signed off. While parts of the
-specification are still to be built, the run ends SIGNOFF OPEN, and
-signoff/pending lists each open item with its reason.
+The project needs `signoff`, the sign-off tool installed on this machine,
+ngspice with the sky130A PDK under `$PDK_ROOT`, Icarus Verilog, Python 3 with
+NumPy, and KLayout's Python module (`$PYTHON_EXE`, or python3 with the klayout
+package) to draw the core. The last line of `signoff run` is its verdict, and
+only SIGNOFF PASS is signed off. signoff/pending lists each open item with its
+reason; at present that is the noise stretch row, which is printed and gates
+nothing.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, one subcircuit a block; spice/gen_caps.py types out docara_caps |
-| benches/ | ngspice decks, one a bench; stage.inc and held.inc place the stage in its testbench |
-| tests/ | tests of the bench measurements against ideal stand-ins with known answers (tests/cases/), and the planted faults (tests/faults/) |
+| benches/ | ngspice decks, one a bench; stage.inc and held.inc place the stage in its testbench; model.py is the model bench, with its block decks model_ota.sp, model_network.sp and model_ramp.sp |
+| model/ | the real-number SystemVerilog model (docara.sv), its driver for the model bench, its self-checking testbench and its reset test |
+| tests/ | tests of the bench measurements against ideal stand-ins with known answers (tests/cases/), of the model bench's measurement code and of the model, and the planted faults (tests/faults/) |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | layout/ | the klayout.db script that draws docara_core, and the script of its picture |
-| doc/ | error budget, design review, design notes and the layout of docara_core |
+| doc/ | datasheet with its plots and their script, error budget, design review, design notes and the layout of docara_core |
