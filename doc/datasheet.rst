@@ -243,8 +243,8 @@ layout.
 .. image:: datasheet_transfer.png
 
 The transfer over the 16-level staircase, each level read at the falling clk
-edge of its fourth cycle. The residual against four times the input is an
-output offset of 0.02 mV and a gain error of -0.002 %.
+edge of its fourth cycle. The residual against four times the input stays
+between 0.002 and 0.023 mV, the gain error of -0.0021 % and a small offset.
 
 .. image:: datasheet_step.png
 
@@ -326,7 +326,7 @@ The parameters that the model bench fitted in the run of commit 2fe9ab6:
      - 31,300
      - 57,200
      - 52,000
-   * - K3, cubic term of the OTA's input (V/V^3)
+   * - K3, cubic term of the OTA's input (1/V^2)
      - 5.0e-6
      - 19.7e-6
      - 6.9e-6
@@ -411,5 +411,7 @@ each must fail.
 The model leaves out noise, the supply, charge injection (which acts only
 through V_OS_RESIDUAL), the dynamics of the output common mode and the input's
 source resistance. It settles with one pole, so it reaches 0.1 % sooner than
-the stage, whose step keeps a slow tail of about 11 ns (datasheet_step.png).
-At the falling clk edge, where the converter samples, both have settled.
+the stage, whose step keeps a slower tail (in datasheet_step.png the error is
+still a few hundredths of a percent 20 ns after the edge and 0.0063 % at
+40 ns). At the falling clk edge, where the converter samples, the two agree
+to 0.032 mV on the ramp.

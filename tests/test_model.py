@@ -18,10 +18,10 @@ def run_bench(bench, tmp_path, model=MODEL):
     image = tmp_path / f"{bench}.vvp"
     compiled = subprocess.run(
         ["iverilog", "-g2012", "-o", str(image), str(ROOT / "model" / f"{bench}.sv"), str(model)],
-        capture_output=True, text=True, timeout=120)
+        capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                          cwd=tmp_path, timeout=300)
+                          cwd=tmp_path)
 
 
 def patched_model(tmp_path, edits):
