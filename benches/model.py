@@ -118,6 +118,11 @@ def ramp_breakpoints():
     return points
 
 
+def ramp_table(points):
+    """The model's stimulus file: time in ns, inp and inn."""
+    return "".join(f"{t:g} {INPUT_COMMON + v / 2:.9f} {INPUT_COMMON - v / 2:.9f}\n" for t, v in points)
+
+
 def pwl_sources(points):
     lines = []
     for source, node, sign in (("vsrcp", "srcp", 1), ("vsrcn", "srcn", -1)):
@@ -142,15 +147,13 @@ def fit_ota(figures):
     (inverse_gain, k2, k3), *_ = np.linalg.lstsq(basis, slopes, rcond=None)
     if inverse_gain <= 0:
         raise BenchError("ota: the fitted mid-scale gain is not positive")
-    offset = -figures.get("input_p000", float("nan"))
-    if not math.isfinite(offset):
-        raise BenchError("ota: no input_p000 in its output")
+    (mid_input,) = require(figures, ["input_p000"], "ota")
     rise, fall = require(figures, ["slew_rise_v_per_ns", "slew_fall_v_per_ns"], "ota")
     highs = require(figures, ["out_high_p", "out_high_n"], "ota")
     lows = require(figures, ["out_low_p", "out_low_n"], "ota")
     gbw, p2, cin = require(figures, ["gbw_hz", "p2_hz", "cin_f"], "ota")
     return {
-        "A0": 1.0 / inverse_gain, "K2": k2, "K3": k3, "V_OS": offset,
+        "A0": 1.0 / inverse_gain, "K2": k2, "K3": k3, "V_OS": -mid_input,
         "GBW_HZ": gbw, "P2_HZ": p2, "SLEW_V_PER_NS": min(rise, fall),
         "OUT_HIGH": min(highs), "OUT_LOW": max(lows), "cin": cin,
     }
@@ -262,8 +265,7 @@ def main():
     # the same ramp on the model and on the stage
     points = ramp_breakpoints()
     (workdir / "model_ramp.inc").write_text(pwl_sources(points))
-    (workdir / "ramp.txt").write_text("".join(
-        f"{t:g} {INPUT_COMMON + v / 2:.9f} {INPUT_COMMON - v / 2:.9f}\n" for t, v in points))
+    (workdir / "ramp.txt").write_text(ramp_table(points))
     compile_model(parameters, workdir)
     model = differential_at(run_model(workdir, "model_ramp", int(RAMP_READS_NS[-1] / PERIOD_NS),
                                       ["+stimulus=ramp.txt"]), RAMP_READS_NS)

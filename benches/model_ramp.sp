@@ -26,7 +26,6 @@ tran 0.2n 1901n
 
 * every falling clk edge from the fourth cycle of the first level on
 let vdiff = v(outp) - v(outn)
-let vcommon = (v(outp) + v(outn))/2
 meas tran stage00 find vdiff at=400n
 meas tran stage01 find vdiff at=500n
 meas tran stage02 find vdiff at=600n
@@ -43,6 +42,5 @@ meas tran stage12 find vdiff at=1600n
 meas tran stage13 find vdiff at=1700n
 meas tran stage14 find vdiff at=1800n
 meas tran stage15 find vdiff at=1900n
-meas tran common_end find vcommon at=1900n
 .endc
 .end

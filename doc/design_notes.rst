@@ -378,7 +378,8 @@ Model
 
 **The settling pole from two poles was too fast.** The first model took its
 evaluation pole as the slower root of a loop with the OTA's gain-bandwidth and
-its second pole (322 MHz and 203 MHz at tt, model bench). At beta = 0.16 that
+its second pole (322 MHz and 203 MHz at tt, model bench in the CI run of
+commit 2fe9ab6). At beta = 0.16 that
 loop is critically damped, so the root gave 1.6 ns, while the extracted stage
 settles its last 0.1 % with about 3 ns after 2.9 ns of phase delay and about
 6 ns of slewing (step bench, tt, and the settling plot in the datasheet). The
@@ -391,7 +392,12 @@ loop crosses over above that pole, where one pole no longer describes it.
 **Decks of the model bench read vectors from the wrong plot.** The OTA block
 bench computed its operating-point check before an AC run and tested it after,
 when ngspice had moved on to the AC plot, so every level read as off. The check
-is now stored in a variable before the AC run, as the ota bench does.
+is now stored in a variable before the AC run, as the ota bench does. The same
+check first subtracted the level as typed text, which for a negative level gave
+"- -1.0"; the level is now a vector. The bench's scan of the ngspice log for
+errors first matched the node name diff_error in an operating-point listing;
+it now matches only lines that start with an error or name a failed measure,
+an aborted run or a too small time step.
 
 **The model lost the first rising clk edge.** The model took a rising edge
 only after it had seen clk change to 0, and a clk that is 0 from time 0 gives

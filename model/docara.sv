@@ -84,11 +84,6 @@ module docara #(
     ota_slope = 1.0 / A0 + 2.0 * K2 * v + 3.0 * K3 * v * v;
   endfunction
 
-  // A(V_Od) against output level, for reports
-  function automatic real gain_at(input real v);
-    gain_at = 1.0 / ota_slope(v);
-  endfunction
-
   function automatic real clip(input real v);
     real high, low;
     high = 2.0 * (OUT_HIGH - V_OCM);
@@ -165,8 +160,7 @@ module docara #(
     q_ap = (C11 + C21 + C31 + CP1) * V_A - C11 * V_CM - C21 * V_CM - C31 * V_OCM;
     q_an = (C12 + C22 + C32 + CP2) * V_A - C12 * V_CM - C22 * V_CM - C32 * V_OCM;
     ready = 1'b0;
-    tau_ns = loop_tau_ns((C31 + C32) / (C11 + C12 + C21 + C22 + C31 + C32 + CP1 + CP2));
-    phase = SAMPLING;
+    start_sampling();
     outp = V_OCM;
     outn = V_OCM;
   end

@@ -23,7 +23,7 @@ module docara_drive;
       .ready(ready)
   );
 
-  // stimulus: PWL breakpoints (ns, inp, inn) or a differential sine about V_IN_CM
+  // stimulus: PWL breakpoints (ns, inp, inn) or a differential sine about input_cm
   localparam integer MAX_POINTS = 4096;
   real point_t[0:MAX_POINTS-1];
   real point_p[0:MAX_POINTS-1];
@@ -78,6 +78,8 @@ module docara_drive;
           points = points + 1;
         end else if (count != -1) $fatal(1, "garbled line %0d in %s", points + 1, stimulus_name);
       end
+      if (points == MAX_POINTS && $fscanf(file, "%f %f %f\n", t, p, n) == 3)
+        $fatal(1, "%s holds more than %0d points", stimulus_name, MAX_POINTS);
       $fclose(file);
       if (points < 2) $fatal(1, "%s holds fewer than two points", stimulus_name);
     end else begin

@@ -199,8 +199,7 @@ def test_model_on_ramp_gives_gain_of_four(tmp_path):
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed"
     parameters = {"A0": 1e9, "K2": 0.0, "K3": 0.0, "V_OS": 0.0, "CP1": 0.0, "CP2": 0.0, "STEP_NS": 0.25}
     model.compile_model(parameters, tmp_path)
-    (tmp_path / "ramp.txt").write_text("".join(
-        f"{t:g} {0.9 + v / 2:.9f} {0.9 - v / 2:.9f}\n" for t, v in model.ramp_breakpoints()))
+    (tmp_path / "ramp.txt").write_text(model.ramp_table(model.ramp_breakpoints()))
     rows = model.run_model(tmp_path, "ramp", 19, ["+stimulus=ramp.txt"])
     reads = model.differential_at(rows, model.RAMP_READS_NS)
     assert reads == pytest.approx([4 * level for level in model.LEVELS], abs=2e-6)
