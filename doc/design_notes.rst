@@ -391,13 +391,12 @@ loop crosses over above that pole, where one pole no longer describes it.
 
 **Decks of the model bench read vectors from the wrong plot.** The OTA block
 bench computed its operating-point check before an AC run and tested it after,
-when ngspice had moved on to the AC plot, so every level read as off. The check
-is now stored in a variable before the AC run, as the ota bench does. The same
-check first subtracted the level as typed text, which for a negative level gave
-"- -1.0"; the level is now a vector. The bench's scan of the ngspice log for
-errors first matched the node name diff_error in an operating-point listing;
-it now matches only lines that start with an error or name a failed measure,
-an aborted run or a too small time step.
+when ngspice had moved on to the AC plot, so every level read as off. The
+check is now stored in a variable before the AC run, as the ota bench does.
+The bench's scan of the ngspice log for errors first matched the node name
+diff_error in an operating-point listing; it now matches only lines that start
+with an error or name a failed measure, an aborted run or a too small time
+step.
 
 **The model lost the first rising clk edge.** The model took a rising edge
 only after it had seen clk change to 0, and a clk that is 0 from time 0 gives
