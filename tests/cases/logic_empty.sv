@@ -1,0 +1,3 @@
+// Stands in for the design in the logic bench's tests
+module logic_empty;
+endmodule
