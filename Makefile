@@ -8,7 +8,8 @@ MODEL_BENCHES := docara_tb docara_reset_tb
 
 PYTHON_EXE ?= python3
 
-.PHONY: typical blocks test bench-tests model-test signoff caps gds layout-png signoff-core plots
+.PHONY: typical blocks test bench-tests model-test signoff caps gds layout-png signoff-core plots \
+	logic flow ctrl-spice ctrl
 
 # the whole stage at tt with the extracted core, no mismatch
 typical: gds
@@ -58,3 +59,20 @@ layout-png: gds
 plots: gds
 	@$(PYTHON_EXE) -c "import matplotlib" 2>/dev/null || $(PYTHON_EXE) -m pip install --quiet matplotlib
 	SIGNOFF=$(SIGNOFF) $(PYTHON_EXE) doc/plot_datasheet.py
+
+# select logic: testbench and reset test in Icarus, then the stock OpenROAD flow
+logic:
+	python3 benches/logic.py
+
+flow:
+	python3 benches/flow.py
+
+# the gate netlist in spice/, synthesised from the RTL
+ctrl-spice:
+	python3 rtl/gen_spice.py
+
+# the gate netlist at transistor level, at tt and the two cold corners
+ctrl:
+	@for corner in tt ss_cold ff_cold; do \
+	  $(SIGNOFF) sim $(CONFIG) ctrl --corner $$corner --samples 0 --out build/sim/ctrl_$$corner || exit 1; \
+	done

@@ -33,7 +33,7 @@ xctrl vdd 0 clk rst_n gain1 gain0 en4 en4b en8 en8b comp8 comp8b ready docara_ct
 .control
 set num_threads=1
 save v(vdd) v(clk) v(rst_n) v(en4) v(en4b) v(en8) v(en8b) v(comp8) v(comp8b) v(ready)
-tran 0.5n 14.5u
+tran 10n 14.5u
 
 meas tran supply find v(vdd) at=500n
 let half = supply/2

@@ -1,16 +1,12 @@
-// Gain select logic of the Docara stage.
-//
-// gain1 and gain0 pass through a two-stage synchroniser on the falling clk edge,
-// and a code is taken once the synchronised value has been the same on two
-// successive falling edges, so a code that moves one bit at a time is never
-// applied half-way. ready falls at the edge that takes the new setting and the
-// enables follow one falling edge later, at the start of a sampling phase, so
-// the converter never reads a sample that the change can disturb. ready then
-// stays low for HOLD_CYCLES falling edges after the change (four, so the first
-// sample read with ready high comes from a fully settled evaluation), and for
-// STARTUP_CYCLES falling edges after reset is released (100 cycles of 10 MHz,
-// twice the stage's slowest start-up of 4.8 us). rst_n clears everything at once
-// to gain four with ready low, and its release is retimed to a falling edge.
+// Gain select logic of the Docara stage. gain1 and gain0 pass through a two-flop
+// synchroniser on the falling clk edge, and a code is taken only once it has read
+// the same on two successive edges, so a code that moves one bit at a time is never
+// applied half-way. ready falls at the edge that takes a new setting, the enables
+// and comp8 follow at the next falling edge (the start of sampling), and ready rises
+// HOLD_CYCLES (4) edges after that, so the first sample read with ready high comes
+// from a settled evaluation. rst_n sets gain four with ready low at once, its release
+// is retimed to a falling edge, and ready rises STARTUP_CYCLES (100) edges later,
+// twice the stage's slowest start-up of 4.8 us.
 // Codes (gain1 gain0): 00 and 11 give gain four, 01 gain two, 10 gain eight.
 
 module docara_ctrl #(

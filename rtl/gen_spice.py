@@ -166,7 +166,8 @@ def main():
         ".ends docara_ctrl",
         "",
     ]
-    OUTPUT.write_text("\n".join(text))
+    output = Path(sys.argv[1]) if len(sys.argv) > 1 else OUTPUT
+    output.write_text("\n".join(text))
     print(f"cells = {sum(counts.values())}")
     print(f"transistors = {total}")
 
