@@ -7,7 +7,7 @@ export VERILOG_FILES = $(DOCARA_ROOT)/rtl/docara_ctrl.sv
 export SDC_FILE = $(DOCARA_ROOT)/flow/docara_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# A 40-cell block: a fixed die large enough for the platform's power grid
+# About 80 cells: a fixed die, large enough for the platform's power grid
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 
