@@ -1,4 +1,4 @@
-* Docara stage in its testbench: bias current, source impedance and converter load
+* Docara stage in its testbench: bias current, source impedance, control pins and converter load
 .include spice/docara_core.spice
 .include spice/docara_network.spice
 .include spice/docara.spice
@@ -11,11 +11,24 @@ rsrcp srcp inp 100
 rsrcn srcn inn 100
 rclk clksrc clk 200
 
-* converter sampling load
+* Gain pins follow the deck's gain parameter from t=0, and rst_n is released on the
+* falling clk edge at reset_release. Both swing with the supply, as the chip's own
+* drivers do, through 200 Ohm.
+.param reset_release=100n
+bgain1 gain1src 0 v = {gain == 8 ? 1 : 0}*v(vdd)
+bgain0 gain0src 0 v = {gain == 2 ? 1 : 0}*v(vdd)
+vresetunit resetunit 0 pwl(0 0 {reset_release} 0 {reset_release + 0.2n} 1)
+breset rstsrc 0 v = v(vdd)*v(resetunit)
+rgain1 gain1src gain1 200
+rgain0 gain0src gain0 200
+rrst rstsrc rst_n 200
+
+* converter sampling load and its ready input
 cloadp outp 0 1p
 cloadn outn 0 1p
+cready ready 0 5f
 
-xdut vdd 0 inp inn outp outn clk ibias docara
+xdut vdd 0 inp inn outp outn clk ibias rst_n gain1 gain0 ready docara
 
 * The reference has a second, unstable DC solution with its amplifier tail collapsed,
 * which the operating point can land on under mismatch. Start the solver near the

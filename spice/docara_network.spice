@@ -1,22 +1,25 @@
-* Docara switched-capacitor network: C1, C2, C3 and the eleven switches
+* Docara switched-capacitor network: C1 with its gain groups, C2, C3 and their switches
 
 .subckt docara_network vdd vss inp inn ap an outp outn vcm va
-+ phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
++ phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb en4 en4b en8 en8b
 
-xcaps ap an c1p c1n c2p c2n c3p c3n outp outn docara_caps
+xcaps ap an a4p a4n a8p a8n c1p c1n c2p c2n c3p c3n outp outn docara_caps
 
-* S1 input sampling, sized on its lvt NMOS at 0.9 V and ss_cold (about 1 kOhm into 1 pF)
-xs1p inp c1p phi1 phi1b vdd vss docara_switch wn=10 wp=10
-xs1n inn c1n phi1 phi1b vdd vss docara_switch wn=10 wp=10
+* S1 input sampling, bootstrapped so that its resistance does not follow the input
+* (36 Ohm at ss_cold, flat to within 1 Ohm across the input range)
+xs1p inp c1p phi1 phi1b vdd vss docara_bootstrap
+xs1n inn c1n phi1 phi1b vdd vss docara_bootstrap
 
-* S2 joins the C1 bottom plates, under 300 Ohm at ss_cold
-xs2 c1p c1n phi2 phi2b vdd vss docara_switch wn=40 wp=20
+* S2 joins the C1 bottom plates near 0.9 V, where both halves are weakest at ss_cold
+* (S2_RESISTANCE)
+xs2 c1p c1n phi2 phi2b vdd vss docara_switch wn=80 wp=60
 
 * S3 returns C2 to vcm
 xs3p c2p vcm phi1 phi1b vdd vss docara_switch wn=2 wp=2
 xs3n c2n vcm phi1 phi1b vdd vss docara_switch wn=2 wp=2
 
-* S4 closes C2 around the OTA; the NMOS alone keeps its pole past 1 GHz
+* S4 closes C2 around the OTA (2.1 kOhm at 0.9 V and ss_cold, 1.0 kOhm at ss_hot, a
+* 0.5 ns pole with C2)
 xs4p c2p outp phi2 phi2b vdd vss docara_switch wn=10 wp=10
 xs4n c2n outn phi2 phi2b vdd vss docara_switch wn=10 wp=10
 
@@ -32,12 +35,28 @@ xd5n an an phi1eb phi1e vdd vss docara_switch wn=2 wp=0.42
 xs6p c3p va phi2e phi2eb vdd vss docara_switch wn=4 wp=0.42
 xs6n c3n va phi2e phi2eb vdd vss docara_switch wn=4 wp=0.42
 
+* gain groups to node A, static (STATIC_RESISTANCE)
+xg4p a4p ap en4 en4b vdd vss docara_switch wn=5 wp=0.42
+xg4n a4n an en4 en4b vdd vss docara_switch wn=5 wp=0.42
+xg8p a8p ap en8 en8b vdd vss docara_switch wn=10 wp=0.42
+xg8n a8n an en8 en8b vdd vss docara_switch wn=10 wp=0.42
+
+* unused groups held at va
+xh4p a4p va en4b en4 vdd vss docara_switch wn=1 wp=0.42
+xh4n a4n va en4b en4 vdd vss docara_switch wn=1 wp=0.42
+xh8p a8p va en8b en8 vdd vss docara_switch wn=2 wp=0.42
+xh8n a8n va en8b en8 vdd vss docara_switch wn=2 wp=0.42
+
 * estimated wire loads
 cwap ap vss 15f
 cwan an vss 15f
+cwa4p a4p vss 5f
+cwa4n a4n vss 5f
+cwa8p a8p vss 8f
+cwa8n a8n vss 8f
 cwop outp vss 40f
 cwon outn vss 40f
-cwc1p c1p vss 10f
-cwc1n c1n vss 10f
+cwc1p c1p vss 20f
+cwc1n c1n vss 20f
 
 .ends docara_network
