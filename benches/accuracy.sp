@@ -1,6 +1,10 @@
 Docara accuracy: offset, held gain, first sample after a jump, sampled CMRR
+.param gain=4
 .include benches/stage.inc
+.include spice/docara_ctrl_tie.spice
 vsupply vdd 0 {vdd}
+vgainvalue gainvalue 0 {gain}
+.param reset_release=100n
 
 * cycle c samples what is applied at 100(c-1)+60 ns
 *   cycles  0-5   zero, 0.9 V common mode        offset at 600 ns
@@ -8,10 +12,12 @@ vsupply vdd 0 {vdd}
 *   cycles 10-14  plus full scale                first at 1100 ns, held at 1500 ns
 *   cycles 15-22  zero, 0.85 V common mode       held at 2300 ns
 *   cycles 23-30  zero, 0.95 V common mode       first at 2400 ns, held at 3100 ns
-vsrcp srcp 0 pwl(0 0.9 560n 0.9 561n 0.8375 960n 0.8375 961n 0.9625
-+ 1460n 0.9625 1461n 0.85 2260n 0.85 2261n 0.95)
-vsrcn srcn 0 pwl(0 0.9 560n 0.9 561n 0.9625 960n 0.9625 961n 0.8375
-+ 1460n 0.8375 1461n 0.85 2260n 0.85 2261n 0.95)
+* full scale is 1 Vpp differential over the gain
+.param full=0.5/gain
+vsrcp srcp 0 pwl(0 0.9 560n 0.9 561n {0.9-full/2} 960n {0.9-full/2} 961n {0.9+full/2}
++ 1460n {0.9+full/2} 1461n 0.85 2260n 0.85 2261n 0.95)
+vsrcn srcn 0 pwl(0 0.9 560n 0.9 561n {0.9+full/2} 960n {0.9+full/2} 961n {0.9-full/2}
++ 1460n {0.9-full/2} 1461n 0.85 2260n 0.85 2261n 0.95)
 
 vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 
@@ -28,6 +34,8 @@ set num_threads=1
 * rail under mismatch.
 op
 let vbp_op = v(xdut.vbp)
+let gain_op = v(gainvalue)
+set gain_set = $&gain_op
 alterparam cmfb_settled = $&vbp_op
 reset
 save v(vdd) v(outp) v(outn)
@@ -48,9 +56,10 @@ meas tran vcommon_zero find vcommon at=600n
 let out_cm_err_mv = 1000*(vcommon_zero - 0.9)
 echo "out_cm_err_mv = $&out_cm_err_mv"
 
-* input-referred offset and gain on held levels
-let offset_mv = 1000*vout_zero/4
-let gain_err_pct = 100*((vout_pos - vout_neg)/(4*0.25) - 1)
+* input-referred offset at the selected gain, and gain on held levels (the full-scale
+* input steps an exact stage by 1 V at every gain)
+let offset_mv = 1000*vout_zero/$gain_set
+let gain_err_pct = 100*((vout_pos - vout_neg) - 1)
 echo "offset_mv = $&offset_mv"
 echo "gain_err_pct = $&gain_err_pct"
 
@@ -61,8 +70,8 @@ echo "first_sample_err_pct = $&first_sample_err_pct"
 * common-mode to differential gain, read after node A has recovered and on the first sample
 let cm_gain = (vout_cmhi - vout_cmlo)/0.1
 let cm_gain_first = (vout_cmfirst - vout_cmlo)/0.1
-let cmrr_db = 20*log10(4/abs(cm_gain))
-let cmrr_first_db = 20*log10(4/abs(cm_gain_first))
+let cmrr_db = 20*log10($gain_set/abs(cm_gain))
+let cmrr_first_db = 20*log10($gain_set/abs(cm_gain_first))
 echo "cmrr_db = $&cmrr_db"
 echo "cmrr_first_db = $&cmrr_first_db"
 .endc

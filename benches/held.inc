@@ -1,6 +1,7 @@
 * Docara with its phase lines held, for the loop and noise benches
 .include spice/docara_core.spice
 .include spice/docara_network.spice
+.include spice/docara_ctrl_tie.spice
 
 vsupply vdd 0 {vdd}
 bibias vdd ibias i = 20u*tanh((v(vdd) - v(ibias))/50m)
@@ -25,8 +26,18 @@ vsrcn srcn 0 0.9
 rsrcp srcp inp 100
 rsrcn srcn inn 100
 
+* gain setting from the deck's gain parameter through 200 Ohm, clock held low, out of reset
+vgain1 gain1src 0 {gain == 8 ? vdd : 0}
+vgain0 gain0src 0 {gain == 2 ? vdd : 0}
+rgain1 gain1src gain1 200
+rgain0 gain0src gain0 200
+vclkheld clk 0 0
+vrst rst_n 0 {vdd}
+cready ready 0 5f
+xctrl vdd 0 clk rst_n gain1 gain0 en4 en4b en8 en8b comp8 comp8b ready docara_ctrl
+
 xnetwork vdd 0 inp inn ap an outp outn vcm va
-+ phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb docara_network
++ phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb en4 en4b en8 en8b docara_network
 
 * probes between node A and the OTA inputs, between the CMFB and the output sources,
 * and between the first stage's common-mode sense and its loads
@@ -40,7 +51,7 @@ vprobefirst cmsense cmload dc 0 ac 0
 iprobefirst 0 cmload dc 0 ac 0
 
 xcore vdd 0 ang apg outp outn cmfb ctrl cmsense cmload vbp vbpc vbnc vbn
-+ phi1 phi1b phi2 phi2b vcm docara_core
++ phi1 phi1b phi2 phi2b vcm comp8 comp8b docara_core
 
 * DC paths: node A at va while the outputs sit at 0.9 V, and the CMFB node at the
 * value its refresh capacitors settle to (the CMFB reference plus the output common-mode error)

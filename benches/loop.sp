@@ -1,4 +1,5 @@
 Docara loop: differential and common-mode loop gains in evaluation, differential in sampling
+.param gain=4
 .include benches/held.inc
 
 .control

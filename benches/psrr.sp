@@ -1,5 +1,9 @@
 Docara supply rejection: 1 MHz ripple on vdd, differential output read at the falling clk edges
+.param gain=4
 .include benches/stage.inc
+.include spice/docara_ctrl_tie.spice
+vgainvalue gainvalue 0 {gain}
+.param reset_release=100n
 
 * 20 mV ripple on the supply
 .param ripple=20m
@@ -20,6 +24,8 @@ set num_threads=1
 * CMFB preset from vbp, as in the accuracy bench
 op
 let vbp_op = v(xdut.vbp)
+let gain_op = v(gainvalue)
+set gain_set = $&gain_op
 alterparam cmfb_settled = $&vbp_op
 reset
 save v(vdd) v(outp) v(outn)
@@ -43,7 +49,7 @@ let common_mean = mean(vcommon[11,30])
 * no figure without a supply ripple, an output, or a working stage
 let usable = (supply_ripple gt 1m) * (out_ripple gt 0) * (abs(common_mean - 0.9) lt 0.1)
 if usable
-  let psrr_db = 20*log10(supply_ripple/(out_ripple/4))
+  let psrr_db = 20*log10(supply_ripple/(out_ripple/$gain_set))
   let out_ripple_uv = 1e6*out_ripple
   let supply_ripple_mv = 1e3*supply_ripple
   echo "psrr_db = $&psrr_db"

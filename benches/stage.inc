@@ -14,7 +14,6 @@ rclk clksrc clk 200
 * Gain pins follow the deck's gain parameter from t=0, and rst_n is released on the
 * falling clk edge at reset_release. Both swing with the supply, as the chip's own
 * drivers do, through 200 Ohm.
-.param reset_release=100n
 bgain1 gain1src 0 v = {gain == 8 ? 1 : 0}*v(vdd)
 bgain0 gain0src 0 v = {gain == 2 ? 1 : 0}*v(vdd)
 vresetunit resetunit 0 pwl(0 0 {reset_release} 0 {reset_release + 0.2n} 1)

@@ -1,14 +1,19 @@
 Docara startup: supply ramp from zero with the clock running
+.param gain=4
 .include benches/stage.inc
+.include spice/docara_ctrl_tie.spice
 
 * 1 us supply ramp; the clock driver swings with the supply
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vclkunit clkunit 0 pulse(0 1 50n 0.2n 0.2n 49.8n 100n)
 bclk clksrc 0 v = v(vdd)*v(clkunit)
 
-* half-scale input (+62.5 mV differential)
-vsrcp srcp 0 0.93125
-vsrcn srcn 0 0.86875
+* reset held through the ramp and released on the falling clk edge at 1.1 us
+.param reset_release=1100n
+
+* half-scale input (+62.5 mV differential at gain four)
+vsrcp srcp 0 {0.9 + 0.125/gain}
+vsrcn srcn 0 {0.9 - 0.125/gain}
 
 .control
 set num_threads=1

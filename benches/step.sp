@@ -1,10 +1,16 @@
 Docara step: 1 Vpp output step with a stretched evaluation phase
+.param gain=4
 .include benches/stage.inc
+.include spice/docara_ctrl_tie.spice
 vsupply vdd 0 {vdd}
+vgainvalue gainvalue 0 {gain}
+.param reset_release=100n
 
 * minus full scale for cycles 0-5, plus full scale sampled in cycle 6
-vsrcp srcp 0 pwl(0 0.8375 560n 0.8375 561n 0.9625)
-vsrcn srcn 0 pwl(0 0.9625 560n 0.9625 561n 0.8375)
+* full scale is 1 Vpp differential over the gain
+.param full=0.5/gain
+vsrcp srcp 0 pwl(0 {0.9-full/2} 560n {0.9-full/2} 561n {0.9+full/2})
+vsrcn srcn 0 pwl(0 {0.9+full/2} 560n {0.9+full/2} 561n {0.9-full/2})
 
 * six ordinary cycles, then the evaluation phase of cycle 6 held for 400 ns
 vclk clksrc 0 pwl(0 0 50n 0 50.2n {vdd} 100n {vdd} 100.2n 0

@@ -4,6 +4,7 @@ Docara transfer: 16-level staircase, each level held two cycles
 .include spice/docara_ctrl_tie.spice
 vsupply vdd 0 {vdd}
 vgainvalue gainvalue 0 {gain}
+.param reset_release=100n
 
 * staircase over the full-scale input (1 Vpp differential over the gain), 0.9 V common mode
 * Level i goes in during an evaluation phase and is read at the second falling clk edge

@@ -15,6 +15,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 STUB = ROOT / "tests" / "cases" / "stub_stage.inc"
+# the stand-ins take their setting from the gain pins, so the decks' logic netlist stays out
+CONTROL = (".include spice/docara_ctrl_tie.spice", ".include spice/docara_ctrl.spice")
 FIGURE = re.compile(r"^([a-z_0-9]+)\s+=\s+(\S+)")
 
 
@@ -29,7 +31,7 @@ def run_bench(bench, tmp_path, params=(), edit=None, fixture="benches/stage.inc"
         if line.strip() == f".include {fixture}":
             deck.append(f".include {stub}")
             deck.extend(params)
-        elif line.strip() not in dropped:
+        elif line.strip() not in dropped and line.strip() not in CONTROL:
             deck.append(line)
     text = "\n".join(deck) + "\n"
     if edit:
@@ -59,6 +61,20 @@ def test_transfer_gain_and_power(tmp_path):
     assert figures["power_mw"] == pytest.approx(1.8 * (1e-3 + 20e-6) * 1e3, rel=1e-3)
 
 
+def with_gain(gain):
+    def edit(text):
+        assert ".param gain=4\n" in text
+        return text.replace(".param gain=4\n", f".param gain={gain}\n")
+    return edit
+
+
+@pytest.mark.parametrize("gain", [2, 8])
+def test_transfer_follows_gain(tmp_path, gain):
+    # the stand-in takes its gain from the pins, and the staircase shrinks with it
+    figures = run_bench("transfer", tmp_path, edit=with_gain(gain))
+    assert figures["gain_err_pct"] == pytest.approx(0.5, abs=0.005)
+
+
 def test_transfer_gain_sign(tmp_path):
     figures = run_bench("transfer", tmp_path, [".param gain_error=-0.01"])
     assert figures["gain_err_pct"] == pytest.approx(-1.0, abs=0.005)
@@ -85,6 +101,15 @@ def test_accuracy_signs_and_cm(tmp_path):
     assert figures["offset_mv"] == pytest.approx(-2.0 * 3.984 / 4, abs=0.002)
     assert figures["gain_err_pct"] == pytest.approx(-0.4, abs=0.005)
     assert figures["cmrr_db"] == pytest.approx(40.0, abs=0.05)
+
+
+@pytest.mark.parametrize("gain", [2, 8])
+def test_accuracy_follows_gain(tmp_path, gain):
+    figures = run_bench("accuracy", tmp_path, edit=with_gain(gain))
+    # the offset is referred to the input at the selected gain, and cmrr against it
+    assert figures["offset_mv"] == pytest.approx(1.005, abs=0.002)
+    assert figures["gain_err_pct"] == pytest.approx(0.5, abs=0.005)
+    assert figures["cmrr_db"] == pytest.approx(20 * math.log10(gain / 0.004), abs=0.05)
 
 
 def test_accuracy_common_mode_error(tmp_path):
@@ -234,7 +259,13 @@ def test_caps_netlist_is_current():
     spec.loader.exec_module(module)
     committed = (ROOT / "spice" / "docara_caps.spice").read_text()
     assert module.netlist() == committed
-    assert committed.count("sky130_fd_pr__cap_mim_m3_1") == 18
+    assert committed.count("sky130_fd_pr__cap_mim_m3_1") == 26
+    units = [line.split()[1:3] for line in committed.splitlines() if line.startswith("xc")]
+    for side in "pn":
+        c1 = [top for top, bottom in units if bottom == f"c1{side}"]
+        assert (c1.count(f"a{side}"), c1.count(f"a4{side}"), c1.count(f"a8{side}")) == (2, 2, 4)
+        assert units.count([f"a{side}", f"c2{side}"]) == 1
+        assert units.count([f"c3{side}", f"out{side}"]) == 4
 
 
 # loop

@@ -1,6 +1,7 @@
 * Ideal stand-in for the stage, with known answers for the bench measurements.
 * It takes the place of benches/stage.inc in tests/test_benches.py and needs no PDK.
-* Known behaviour: gain 4*(1+gain_error), input offset offset_in, common-mode gain
+* Known behaviour: gain G*(1+gain_error), with G eight when gain1 is high, two when
+* gain0 is high and four otherwise, input offset offset_in, common-mode gain
 * cm_gain, single-pole settling with tau in evaluation after slewing at slew_rate (V/s),
 * output held in sampling, 1.8 kOhm from vdd to ground, phi2 rising phase_delay after clk,
 * phases 2.0 ns apart at half supply, early phases 0.5 ns early, and a differential
@@ -9,7 +10,7 @@
 .param gain_error=0.005 offset_in=1m cm_gain=0.004 tau=8n slew_rate=1e15 phase_delay=2.6n
 .param skew_rise=0 skew_fall=0 glitch=0 glitch_at=2.95u cm_offset=0 supply_gain=0
 
-.subckt docara vdd vss inp inn outp outn clk ibias
+.subckt docara vdd vss inp inn outp outn clk ibias rst_n gain1 gain0 ready
 rsupply vdd vss 1.8k
 ribias ibias vss 10k
 bhalf half vss v = v(vdd)/2
@@ -46,7 +47,8 @@ ssample vin held phi1 half ideal_switch
 chold held vss 1p
 ssamplecm vcmin heldcm phi1 half ideal_switch
 choldcm heldcm vss 1p
-btarget target vss v = 4*(1+gain_error)*(v(held) + offset_in) + cm_gain*(v(heldcm) - 0.9)
+bselected selected vss v = v(gain1) > v(half) ? 8 : (v(gain0) > v(half) ? 2 : 4)
+btarget target vss v = v(selected)*(1+gain_error)*(v(held) + offset_in) + cm_gain*(v(heldcm) - 0.9)
 bevaluate vss vout i = hi(v(phi2)-v(half))*1n*max(-slew_rate, min(slew_rate, (v(target)-v(vout))/tau))
 cout vout vss 1n
 rhold vout target 1e15
@@ -61,6 +63,10 @@ bap ap vss v = 0.5 + 0.01*v(held)
 ban an vss v = 0.5 - 0.01*v(held)
 * bias line that the benches read, and the CMFB node that they preset
 rvbp vbp vss 1k
+rready ready vdd 1k
+rrst rst_n vss 1meg
+rgain1 gain1 vss 1meg
+rgain0 gain0 vss 1meg
 rcmfb cmfb vss 1k
 xnetwork vss stub_network
 xvref vss stub_vref
@@ -92,6 +98,14 @@ bibias vdd ibias i = 20u*tanh((v(vdd) - v(ibias))/50m)
 rsrcp srcp inp 100
 rsrcn srcn inn 100
 rclk clksrc clk 200
+bgain1 gain1src 0 v = {gain == 8 ? 1 : 0}*v(vdd)
+bgain0 gain0src 0 v = {gain == 2 ? 1 : 0}*v(vdd)
+vresetunit resetunit 0 pwl(0 0 {reset_release} 0 {reset_release + 0.2n} 1)
+breset rstsrc 0 v = v(vdd)*v(resetunit)
+rgain1 gain1src gain1 200
+rgain0 gain0src gain0 200
+rrst rstsrc rst_n 200
 cloadp outp 0 1p
 cloadn outn 0 1p
-xdut vdd 0 inp inn outp outn clk ibias docara
+cready ready 0 5f
+xdut vdd 0 inp inn outp outn clk ibias rst_n gain1 gain0 ready docara
