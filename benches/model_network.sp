@@ -18,7 +18,17 @@ vout_n outn 0 0.9
 vap ap 0 dc 0.5 ac 0.5
 van an 0 dc 0.5 ac 0.5 180
 xnetwork vdd 0 inp inn ap an outp outn vcm va
-+ phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb docara_network
++ phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb en4 en4b en8 en8b docara_network
+
+* gain four: the a4 group on node A, the a8 group held at va
+ven4 en4src 0 {vdd}
+ven4b en4bsrc 0 0
+ven8 en8src 0 0
+ven8b en8bsrc 0 {vdd}
+ren4 en4src en4 200
+ren4b en4bsrc en4b 200
+ren8 en8src en8 200
+ren8b en8bsrc en8b 200
 
 * clk through the 200 Ohm driver, high at the operating point (evaluation) until
 * clk_start is set to 0 for the sampling run

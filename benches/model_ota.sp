@@ -22,7 +22,13 @@ binn inn_dc 0 v = v(input_cm) - (v(servo_diff) + v(step))/2
 vacp inp inp_dc dc 0 ac 0.5
 vacn inn inn_dc dc 0 ac 0.5 180
 xcore vdd 0 inp inn outp outn cmfb ctrl firstcm firstcm vbp vbpc vbnc vbn
-+ phi1 phi1b phi2 phi2b vcm docara_core
++ phi1 phi1b phi2 phi2b vcm comp8 comp8b docara_core
+
+* compensation of gain four
+vcomp8 comp8src 0 0
+vcomp8b comp8bsrc 0 {vdd}
+rcomp8 comp8src comp8 200
+rcomp8b comp8bsrc comp8b 200
 rcmfb cmfb vbp 1g
 
 * Slow servos hold the differential output at its target and the common mode at 0.9 V;

@@ -9,8 +9,10 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -496,3 +498,79 @@ def test_psrr_silent_without_stage(tmp_path):
     figures = run_bench("psrr", tmp_path,
                         edit=lambda text: text.replace(f".include {STUB}", ""))
     assert "psrr_db" not in figures
+
+
+# sine record and its SFDR
+
+SFDR = ROOT / "benches" / "sfdr.py"
+
+
+def write_record(path, values, header=True):
+    rows = ["time vdiff"] if header else []
+    rows += [f"{9e-7 + 1e-7 * index:.6e} {value:.12e}" for index, value in enumerate(values)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def tone(cycles, amplitude, phase=0.0):
+    return amplitude * np.sin(2 * np.pi * cycles * np.arange(64) / 64 + phase)
+
+
+def run_sfdr(path):
+    result = subprocess.run([sys.executable, str(SFDR), str(path)], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result.returncode, figures
+
+
+def test_sfdr_known_spur(tmp_path):
+    record = tmp_path / "sine_samples.dat"
+    write_record(record, 0.1 + tone(7, 0.5, 0.3) + tone(21, 0.5e-4))
+    code, figures = run_sfdr(record)
+    assert code == 0
+    assert figures["sfdr_db"] == pytest.approx(80.0, abs=0.01)
+    assert figures["fundamental_v"] == pytest.approx(0.5, rel=1e-4)
+    assert figures["spur_bin"] == 21
+
+
+@pytest.mark.parametrize("second, third, worst, spur", [(1e-3, 1e-4, 53.98, 14), (1e-4, 1e-3, 53.98, 21)])
+def test_sfdr_takes_largest_spur(tmp_path, second, third, worst, spur):
+    record = tmp_path / "sine_samples.dat"
+    write_record(record, tone(7, 0.5) + tone(14, second) + tone(21, third))
+    code, figures = run_sfdr(record)
+    assert code == 0
+    assert figures["sfdr_db"] == pytest.approx(worst, abs=0.01)
+    assert figures["spur_bin"] == spur
+
+
+def test_sfdr_fails_on_missing_short_or_garbled_record(tmp_path):
+    assert run_sfdr(tmp_path / "absent.dat") == (1, {})
+    short = tmp_path / "short.dat"
+    write_record(short, tone(7, 0.5)[:63])
+    assert run_sfdr(short) == (1, {})
+    garbled = tmp_path / "garbled.dat"
+    write_record(garbled, tone(7, 0.5))
+    garbled.write_text(garbled.read_text().replace("e-01", "e-0x", 1))
+    assert run_sfdr(garbled) == (1, {})
+
+
+def test_sfdr_fails_when_the_input_is_not_the_largest_tone(tmp_path):
+    record = tmp_path / "sine_samples.dat"
+    write_record(record, tone(7, 0.01) + tone(21, 0.5))
+    assert run_sfdr(record) == (1, {})
+
+
+@pytest.mark.parametrize("gain", [2, 8])
+def test_sine_bench_on_stand_in(tmp_path, gain):
+    # The linear stand-in gives full scale at every gain and no spur. Its ideal switches
+    # need a finer time step than the transistors to keep the solver's error that low.
+    def edit(text):
+        assert "tran 100n 7201n 0 0.5n" in text
+        return with_gain(gain)(text.replace("tran 100n 7201n 0 0.5n", "tran 100n 7201n 0 0.05n"))
+    run_bench("sine", tmp_path, edit=edit)
+    code, figures = run_sfdr(tmp_path / "sine_samples.dat")
+    assert code == 0
+    assert figures["fundamental_v"] == pytest.approx(0.5 * 1.005, rel=2e-3)
+    assert figures["sfdr_db"] > 120
