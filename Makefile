@@ -1,4 +1,5 @@
 SIGNOFF ?= signoff
+SIMFLAGS ?=
 CONFIG := signoff/docara.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAGE_BENCHES := transfer step accuracy loop vref_loop startup clocks noise
@@ -8,13 +9,28 @@ MODEL_BENCHES := docara_tb docara_reset_tb
 
 PYTHON_EXE ?= python3
 
-.PHONY: typical blocks test bench-tests model-test signoff caps gds layout-png signoff-core plots
+.PHONY: typical blocks gains sine test bench-tests model-test signoff caps gds layout-png signoff-core plots
 
 # the whole stage at tt with the extracted core, no mismatch
 typical: gds
 	@for bench in $(STAGE_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
+
+# the whole-stage benches that the gain changes, at gains two and eight, tt and ss_hot
+GAIN_BENCHES := transfer step accuracy loop
+GAIN_CORNERS := tt ss_hot
+gains: gds
+	@for bench in $(GAIN_BENCHES); do for corner in $(GAIN_CORNERS); do for gain in 2 8; do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 --at gain=$$gain $(SIMFLAGS) \
+	    --out build/sim/$$bench-$$corner-$$gain || exit 1; \
+	done; done; done
+
+# the sine bench at every corner and gain, two runs at a time, one folder each
+sine: gds
+	@for corner in $(CORNERS); do for gain in 2 4 8; do echo $$corner $$gain; done; done | \
+	  xargs -P 2 -n 2 sh -c '$(SIGNOFF) sim $(CONFIG) sine --corner $$0 --samples 0 --at gain=$$1 $(SIMFLAGS) \
+	    --out build/sim/sine-$$0-$$1 | grep "^sine"'
 
 # the block benches, which no row runs, at every corner (schematic OTA)
 blocks:

@@ -6,13 +6,14 @@
 xcaps ap an a4p a4n a8p a8n c1p c1n c2p c2n c3p c3n outp outn docara_caps
 
 * S1 input sampling, bootstrapped so that its resistance does not follow the input
-* (36 Ohm at ss_cold, flat to within 1 Ohm across the input range)
+* (26 Ohm at 0.9 V and ss_cold, 41 Ohm at ss_hot, and 0.6 Ohm more from 0.775 V to
+* 1.025 V, the gain-two full scale)
 xs1p inp c1p phi1 phi1b vdd vss docara_bootstrap
 xs1n inn c1n phi1 phi1b vdd vss docara_bootstrap
 
 * S2 joins the C1 bottom plates near 0.9 V, where both halves are weakest at ss_cold
-* (S2_RESISTANCE)
-xs2 c1p c1n phi2 phi2b vdd vss docara_switch wn=80 wp=60
+* (274 Ohm there, 121 Ohm at ss_hot, 25 Ohm at tt)
+xs2 c1p c1n phi2 phi2b vdd vss docara_switch wn=110 wp=70
 
 * S3 returns C2 to vcm
 xs3p c2p vcm phi1 phi1b vdd vss docara_switch wn=2 wp=2
@@ -35,7 +36,9 @@ xd5n an an phi1eb phi1e vdd vss docara_switch wn=2 wp=0.42
 xs6p c3p va phi2e phi2eb vdd vss docara_switch wn=4 wp=0.42
 xs6n c3n va phi2e phi2eb vdd vss docara_switch wn=4 wp=0.42
 
-* gain groups to node A, static (STATIC_RESISTANCE)
+* Gain groups to node A. At 0.5 V the NMOS carries the current, and it is weakest hot:
+* the two-unit switch measures 388 Ohm at ss_hot and 268 Ohm at ss_cold (pole at
+* 820 MHz with its 0.5 pF), the four-unit one 196 and 128 Ohm (810 MHz with 1 pF).
 xg4p a4p ap en4 en4b vdd vss docara_switch wn=5 wp=0.42
 xg4n a4n an en4 en4b vdd vss docara_switch wn=5 wp=0.42
 xg8p a8p ap en8 en8b vdd vss docara_switch wn=10 wp=0.42
