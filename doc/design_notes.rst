@@ -405,3 +405,113 @@ no such change, so the first cycle was dropped and ready came one edge late
 end of an evaluation that had not happened. The model now also takes a clk
 held at 0 as seen low, and a fall that ends no evaluation leaves it in
 sampling.
+
+Gain settings and the input switch
+----------------------------------
+
+C1 is now eight units a side in three groups on one bottom plate: two units
+always on node A, two more (a4) for gains four and eight, and four more (a8)
+for gain eight. Each group's node-A plate reaches node A through a static
+NMOS-led switch and is held at va through a second one while its group is out.
+Note that the bottom plate carries all eight units at every gain, because the
+held groups keep their plates on it, so S1 always drives about 2 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Size (NMOS / PMOS, um)
+     - Resistance, tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - S1, bootstrapped, at 0.9 V
+     - 30 / none
+     - 27 Ohm
+     - 41 Ohm
+     - 26 Ohm
+     - 18 Ohm
+   * - S2 at 0.9 V
+     - 110 / 70
+     - 25 Ohm
+     - 121 Ohm
+     - 274 Ohm
+     - 8 Ohm
+   * - S4 at 0.9 V
+     - 10 / 10
+     - 254 Ohm
+     - 1.05 kOhm
+     - 2.13 kOhm
+     - 98 Ohm
+   * - a4 group to node A, at 0.5 V
+     - 5 / 0.42
+     - 213 Ohm
+     - 388 Ohm
+     - 268 Ohm
+     - 128 Ohm
+   * - a8 group to node A, at 0.5 V
+     - 10 / 0.42
+     - 108 Ohm
+     - 196 Ohm
+     - 128 Ohm
+     - 63 Ohm
+
+The resistances come from DC operating points of the switch alone (1 mV across
+it), and S1's from a 20 uA load current at the end of a 60 ns track phase.
+The static switches are weakest hot rather than cold, since at 0.5 V the NMOS
+has plenty of overdrive and its mobility sets the figure. With their units the
+worst poles are 820 MHz (a4, 0.5 pF) and 810 MHz (a8, 1 pF), both at ss_hot.
+
+**A wider transmission gate could not linearise S1.** We first tried to keep
+S1 a transmission gate and widen it. On a scratch deck of S1 alone driving the
+eight C1 units at ss_cold, with a 1.09 MHz full-scale sine and 64 coherent
+samples, the 10/10 gate gave 51.5 dB of SFDR at gain four. At gain two (0.5 Vpp)
+a 200/200 gate reached 67.1 dB and a 200/400 gate 70.5 dB, and each doubling
+of width gained less than the one before, because the gate's own junctions on
+the plate add a level-dependent capacitance behind the 100 Ohm source. The gate
+resistance at 0.9 V and ss_cold is 25 kOhm um against 3.4 kOhm um at 0.65 V,
+since both halves sit near threshold there. S1 is now a bootstrapped NMOS
+(docara_bootstrap) whose gate follows the input at about 1.48 V above it at
+ss_cold. Its resistance changes by 0.6 Ohm across the gain-two input range, and
+the same scratch deck reads more than 130 dB at every corner. It loads phi1 and
+phi1b with 6 um of NMOS and 1 um of PMOS a side, less than the old 10/10 gate,
+so the clock generator keeps its sizes.
+
+**S2 measured 905 Ohm at ss_cold.** At 0.9 V and 1.62 V both halves of a
+transmission gate are close to threshold at -40 C, and the 40/20 gate measured
+905 Ohm against the 300 Ohm that the architecture asks for. It is now 110/70
+(274 Ohm). The heavier phi2 lines leave the clocks bench at 2.20 ns of gap and
+3.61 ns of clk-to-phi2 delay at ss_hot, and 1.60 ns of gap at ff_cold.
+
+**Any .if block breaks the kit's models in ngspice 45.** A deck that holds an
+.if block, even `.if (1)`, fails with "Undefined parameter [rrdl]" and similar
+lines, because the resistor and capacitor models then read parameters that the
+rescap files define later in the header. The tie-cell stand-in
+(spice/docara_ctrl_tie.spice) therefore does not choose its levels with .if.
+It decodes gain1 and gain0, which every deck drives from its gain parameter,
+with the kit's inv_1 and nor2_1 cells and ties ready high with a conb_1. It
+applies a code at once, without the synchroniser of the real logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Control netlist
+   * - transfer, startup
+     - spice/docara_ctrl_tie.spice now, spice/docara_ctrl.spice once the logic lands (one include line)
+   * - step, accuracy, clocks, psrr, sine, model ramp
+     - spice/docara_ctrl_tie.spice
+   * - loop, noise (held.inc)
+     - spice/docara_ctrl_tie.spice
+
+**The transfer bench took about 123 s of CPU.** It held each of its 16 levels
+four cycles and ran at a 0.2 ns maximum step. A held level repeats after one
+cycle, so from the second sample on the finite-gain term of the hold
+capacitor cancels (the first-sample row sees the first one), and reading the
+second sample gives the same gain. The bench now holds each level two cycles
+and reads the second, keeps its 16 levels, holds the first level until 700 ns
+so that the real logic has applied its code (about three falling edges after
+rst_n is released at 100 ns), runs at a 0.5 ns maximum step, and saves only the
+outputs and the supply. On the schematic at tt it takes 30.5 s of signoff's
+CPU against 60.8 s for the old deck on the same machine, and reads
+gain_err_pct = 0.00035 % and power_mw = 4.31 (4.30 mW before).
