@@ -20,11 +20,12 @@ typical: gds
 # the whole-stage benches that the gain changes, at gains two and eight, tt and ss_hot
 GAIN_BENCHES := transfer step accuracy loop
 GAIN_CORNERS := tt ss_hot
+# A missed row does not stop the sweep, but the target fails at its end.
 gains: gds
-	@for bench in $(GAIN_BENCHES); do for corner in $(GAIN_CORNERS); do for gain in 2 8; do \
+	@status=0; for bench in $(GAIN_BENCHES); do for corner in $(GAIN_CORNERS); do for gain in 2 8; do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 --at gain=$$gain $(SIMFLAGS) \
-	    --out build/sim/$$bench-$$corner-$$gain || exit 1; \
-	done; done; done
+	    --out build/sim/$$bench-$$corner-$$gain || status=1; \
+	done; done; done; exit $$status
 
 # the sine bench at every corner and gain, two runs at a time, one folder each
 sine: gds

@@ -1,4 +1,5 @@
 Docara model parameters: capacitor unit, node-A capacitance and clk-to-phase delays
+.param gain=4
 .include spice/docara_network.spice
 
 vsupply vdd 0 {vdd}
@@ -20,11 +21,11 @@ van an 0 dc 0.5 ac 0.5 180
 xnetwork vdd 0 inp inn ap an outp outn vcm va
 + phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb en4 en4b en8 en8b docara_network
 
-* gain four: the a4 group on node A, the a8 group held at va
-ven4 en4src 0 {vdd}
-ven4b en4bsrc 0 0
-ven8 en8src 0 0
-ven8b en8bsrc 0 {vdd}
+* gain groups as the setting joins them (gain four: a4 on node A, a8 held at va)
+ven4 en4src 0 {gain == 2 ? 0 : vdd}
+ven4b en4bsrc 0 {gain == 2 ? vdd : 0}
+ven8 en8src 0 {gain == 8 ? vdd : 0}
+ven8b en8bsrc 0 {gain == 8 ? 0 : vdd}
 ren4 en4src en4 200
 ren4b en4bsrc en4b 200
 ren8 en8src en8 200

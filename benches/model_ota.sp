@@ -1,4 +1,5 @@
 Docara model parameters: the core's OTA open loop, gain against output level, bandwidth, slew
+.param gain=4
 .include spice/docara_core.spice
 .include spice/docara_bias.spice
 
@@ -24,9 +25,9 @@ vacn inn inn_dc dc 0 ac 0.5 180
 xcore vdd 0 inp inn outp outn cmfb ctrl firstcm firstcm vbp vbpc vbnc vbn
 + phi1 phi1b phi2 phi2b vcm comp8 comp8b docara_core
 
-* compensation of gain four
-vcomp8 comp8src 0 0
-vcomp8b comp8bsrc 0 {vdd}
+* compensation select of the setting
+vcomp8 comp8src 0 {gain == 8 ? vdd : 0}
+vcomp8b comp8bsrc 0 {gain == 8 ? 0 : vdd}
 rcomp8 comp8src comp8 200
 rcomp8b comp8bsrc comp8b 200
 rcmfb cmfb vbp 1g

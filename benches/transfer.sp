@@ -67,7 +67,7 @@ set gain_set = $&gain_op
 alterparam cmfb_settled = $&vbp_op
 reset
 save v(outp) v(outn) v(vdd) i(vsupply)
-tran 0.5n 3701n
+tran 1n 3701n
 let vdiff = v(outp) - v(outn)
 
 * each level read at the clock edge that closes its second evaluation phase

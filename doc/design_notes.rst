@@ -515,3 +515,42 @@ rst_n is released at 100 ns), runs at a 0.5 ns maximum step, and saves only the
 outputs and the supply. On the schematic at tt it takes 30.5 s of signoff's
 CPU against 60.8 s for the old deck on the same machine, and reads
 gain_err_pct = 0.00035 % and power_mw = 4.31 (4.30 mW before).
+
+Sampled SFDR on the whole stage
+-------------------------------
+
+The sine bench (benches/sine.sp with benches/sfdr.py) drives a full-scale
+1.09375 MHz sine, seven periods in 64 samples at 10 MS/s, and reads the
+differential output at the falling clk edges after eight cycles of warm-up.
+The figures below are from ``make sine SIMFLAGS=--schematic`` on commit
+af3a6cd, with the core's schematic because the drawn core does not have its
+compensation-select pins yet. Every run is above the 75 dB of the
+sfdr_sampled row, which gates ss_cold at gain eight.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain two
+     - Gain four
+     - Gain eight
+   * - tt
+     - 102.9 dB
+     - 105.0 dB
+     - 104.2 dB
+   * - ss_hot
+     - 100.4 dB
+     - 97.6 dB
+     - 90.6 dB
+   * - ss_cold
+     - 97.1 dB
+     - 99.6 dB
+     - 88.6 dB
+   * - ff_cold
+     - 94.4 dB
+     - 98.1 dB
+     - 95.3 dB
+
+The largest spur is mostly the third harmonic (bin 21). At ss_cold and gain
+eight it lies at half the sample rate (bin 32), where no harmonic below the
+32nd falls.
