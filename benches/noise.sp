@@ -6,12 +6,16 @@ vgainvalue gainvalue 0 {gain}
 .options sparse
 
 * Charge that sampling leaves on the node-A island, per unit of C1: the C1 plate
-* against node A scaled by (C1 + C2 + Cp)/C1, with C1 the units that the setting
-* joins to node A. Cp is the pair's gate capacitance with the wiring (0.26 pF at tt).
-* One output keeps the plate and node A correlated, so node-A noise that reaches the
-* plate through C1 is not counted twice.
-.param island_ratio={(gain*0.25p + 0.25p + 0.26p)/(gain*0.25p)}
-bisland island 0 v = v(xnetwork.c1p) - v(xnetwork.c1n) - island_ratio*(v(ap) - v(an))
+* against the top plate of each group that the setting joins to node A, and node A
+* against C2 and Cp. Cp is the pair's gate capacitance with the wiring (0.26 pF at
+* tt). The static switches make their own noise between a group and node A, so each
+* group is read at its own top plate. One output keeps the plate and node A
+* correlated, so node-A noise that reaches the plate through C1 is not counted twice.
+.param unit=0.25p c1_used={gain*unit}
+.param group4={gain == 2 ? 0 : 2*unit} group8={gain == 8 ? 4*unit : 0}
+bisland island 0 v = v(xnetwork.c1p) - v(xnetwork.c1n)
++ - (2*unit*(v(ap) - v(an)) + group4*(v(xnetwork.a4p) - v(xnetwork.a4n))
++ + group8*(v(xnetwork.a8p) - v(xnetwork.a8n)) + (unit + 0.26p)*(v(ap) - v(an)))/c1_used
 
 .control
 set num_threads=1

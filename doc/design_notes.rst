@@ -481,7 +481,9 @@ so the clock generator keeps its sizes.
 transmission gate are close to threshold at -40 C, and the 40/20 gate measured
 905 Ohm against the 300 Ohm that the architecture asks for. It is now 110/70
 (274 Ohm). The heavier phi2 lines leave the clocks bench at 2.20 ns of gap and
-3.61 ns of clk-to-phi2 delay at ss_hot, and 1.60 ns of gap at ff_cold.
+3.61 ns of clk-to-phi2 delay at ss_hot, and 1.60 ns of gap at ff_cold. The
+early phases lead by 0.40 ns at ff_cold (0.41 ns in the first release) and
+0.90 ns at ss_hot.
 
 **Any .if block breaks the kit's models in ngspice 45.** A deck that holds an
 .if block, even `.if (1)`, fails with "Undefined parameter [rrdl]" and similar
@@ -504,17 +506,36 @@ applies a code at once, without the synchroniser of the real logic.
    * - loop, noise (held.inc)
      - spice/docara_ctrl_tie.spice
 
-**The transfer bench took about 123 s of CPU.** It held each of its 16 levels
-four cycles and ran at a 0.2 ns maximum step. A held level repeats after one
-cycle, so from the second sample on the finite-gain term of the hold
-capacitor cancels (the first-sample row sees the first one), and reading the
-second sample gives the same gain. The bench now holds each level two cycles
-and reads the second, keeps its 16 levels, holds the first level until 700 ns
-so that the real logic has applied its code (about three falling edges after
-rst_n is released at 100 ns), runs at a 0.5 ns maximum step, and saves only the
-outputs and the supply. On the schematic at tt it takes 30.5 s of signoff's
-CPU against 60.8 s for the old deck on the same machine, and reads
-gain_err_pct = 0.00035 % and power_mw = 4.31 (4.30 mW before).
+**The transfer bench took about 112 s of CPU.** It held each of its 16 levels
+four cycles and ran at a 0.2 ns maximum step, and on the extracted core at tt
+it took 112 s of CPU on this machine (commit 95c242f, gain_err_pct = -0.0021 %).
+A held level repeats after one cycle, so from the second sample on the
+finite-gain term of the hold capacitor cancels (the first-sample row covers the
+first one), and the second sample gives the same gain as the fourth. The bench
+now holds each level two cycles and reads the second, keeps its 16 levels,
+runs at a 1 ns maximum step, and saves only the outputs and the supply. The
+first level is held until 700 ns, so that the real logic has applied its code
+(about three falling edges after rst_n is released at 100 ns) well before the
+first read.
+
+The figure holds. On the schematic at tt the old protocol (four cycles, 0.2 ns)
+on the new network reads 0.00078 % and 4.3118 mW, and the new deck 0.00005 %
+and 4.3122 mW. The extracted core cannot be simulated from this branch until
+the drawn core has its compensation-select pins, so we timed the new deck by
+hand with the extraction of the core at commit 95c242f, its pin list extended
+by the two unused pins. It took 38.9 s of CPU and read 0.00005 % and
+4.3127 mW (55.5 s at a 0.5 ns maximum step, with the same figures to 0.0002 %).
+On the schematic the bench now takes 21 s of signoff's CPU against 61 s
+before.
+
+**The noise bench read the gain groups at node A.** With the island taken as
+the C1 plate against node A alone, the noise bench read 239 uV at gain four
+and tt (island 209 uV), against 222 uV (island 191 uV) for the first release.
+The a4 group reaches node A through its static switch, whose own noise lies
+between the group's top plate and node A, and the sampled charge sits on that
+top plate, not on node A. The island is now read at each group's top plate,
+weighted by the group's share of C1, and the bench gives 224.6 uV at gain four
+(island 192.7 uV), 377.6 uV at gain two and 142.5 uV at gain eight.
 
 Sampled SFDR on the whole stage
 -------------------------------

@@ -425,6 +425,19 @@ def test_noise_keeps_node_a_correlated(tmp_path):
     assert figures["noise_island_uv"] == pytest.approx(expected, rel=0.03)
 
 
+def test_noise_reads_each_group_at_gain_eight(tmp_path):
+    # the a8 group is half of C1 at gain eight, so its plates' kT/C counts at half weight,
+    # and the output is referred by eight
+    def edit(text):
+        assert ".param gain=4\n" in text
+        return text.replace(".param gain=4\n", ".param gain=8\n")
+    figures = run_noise(tmp_path, [".temp 27", ".param group_noise=1 cgroup=0.5p"], edit=edit)
+    plates = math.sqrt(2) * kt_over_c(1e-12)
+    groups = math.sqrt(2) * 0.5 * kt_over_c(0.5e-12)
+    assert figures["noise_island_uv"] == pytest.approx(math.hypot(plates, groups) * 1e6, rel=0.03)
+    assert figures["noise_eval_uv"] == pytest.approx(math.sqrt(2) * kt_over_c(1e-12) * 1e6 / 8, rel=0.03)
+
+
 def test_noise_fails_without_the_circuit(tmp_path):
     figures = run_noise(tmp_path, [".temp 27"],
                         edit=lambda text: text.replace(f".include {NOISE_STUB}", ""))
