@@ -31,7 +31,8 @@ gains: gds
 sine: gds
 	@for corner in $(CORNERS); do for gain in 2 4 8; do echo $$corner $$gain; done; done | \
 	  xargs -P 2 -n 2 sh -c '$(SIGNOFF) sim $(CONFIG) sine --corner $$0 --samples 0 --at gain=$$1 $(SIMFLAGS) \
-	    --out build/sim/sine-$$0-$$1 | grep "^sine"'
+	    --out build/sim/sine-$$0-$$1 > build/sim/sine-$$0-$$1.log 2>&1; status=$$?; \
+	    grep "^sine" build/sim/sine-$$0-$$1.log; exit $$status'
 
 # the block benches, which no row runs, at every corner (schematic OTA)
 blocks:
