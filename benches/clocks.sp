@@ -3,7 +3,6 @@ Docara clocks: phase lines loaded by every switch of the stage
 .include benches/stage.inc
 .include spice/docara_ctrl_tie.spice
 vsupply vdd 0 {vdd}
-vgainvalue gainvalue 0 {gain}
 .param reset_release=100n
 
 vsrcp srcp 0 0.9

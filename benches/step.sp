@@ -3,7 +3,6 @@ Docara step: 1 Vpp output step with a stretched evaluation phase
 .include benches/stage.inc
 .include spice/docara_ctrl_tie.spice
 vsupply vdd 0 {vdd}
-vgainvalue gainvalue 0 {gain}
 .param reset_release=100n
 
 * minus full scale for cycles 0-5, plus full scale sampled in cycle 6

@@ -101,9 +101,9 @@ let linearity_mv = 1000*vecmax(abs(fit_residual))
 echo "gain_err_pct = $&gain_err_pct"
 echo "linearity_mv = $&linearity_mv"
 
-* supply power over the staircase, clock generator and bias included
-meas tran isupply avg i(vsupply) from=200n to=3700n
-meas tran vsupply_avg avg v(vdd) from=200n to=3700n
+* supply power over the staircase once the setting is in force, clock generator and bias included
+meas tran isupply avg i(vsupply) from=700n to=3700n
+meas tran vsupply_avg avg v(vdd) from=700n to=3700n
 * a supply that delivers nothing means the stage is missing, so no figure
 if isupply lt 0
   let power_mw = -1000*isupply*vsupply_avg

@@ -575,3 +575,122 @@ sfdr_sampled row, which gates ss_cold at gain eight.
 The largest spur is mostly the third harmonic (bin 21). At ss_cold and gain
 eight it lies at half the sample rate (bin 32), where no harmonic below the
 32nd falls.
+
+Figures at the three gains
+--------------------------
+
+The table gives the whole-stage benches at tt and ss_hot, each from
+``signoff sim signoff/docara.toml BENCH --corner CORNER --samples 0
+--at gain=GAIN --schematic`` on commit 11387d8 (noise on the commit after it).
+The core's schematic stands in for its extraction until the drawn core has
+the compensation-select pins. The CMRR of a run without mismatch is above
+160 dB and says nothing, so it is left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, gain two
+     - tt, gain four
+     - tt, gain eight
+     - ss_hot, gain two
+     - ss_hot, gain four
+     - ss_hot, gain eight
+   * - transfer gain_err_pct
+     - +0.0012 %
+     - +0.00005 %
+     - -0.00003 %
+     - -0.0008 %
+     -
+     - +0.00005 %
+   * - transfer power_mw
+     - 4.314 mW
+     - 4.312 mW
+     - 4.318 mW
+     - 3.570 mW
+     -
+     - 3.574 mW
+   * - step settle_err_pct
+     - 0.0060 %
+     - 0.0060 %
+     - 0.0166 %
+     - 0.0086 %
+     - 0.0100 %
+     - 0.139 %, missed
+   * - step lag_ns
+     - 2.88 ns
+     - 2.88 ns
+     - 2.87 ns
+     - 3.65 ns
+     - 3.65 ns
+     - 3.65 ns
+   * - accuracy gain_err_pct
+     - +0.0025 %
+     - +0.0007 %
+     - -0.0001 %
+     - +0.00002 %
+     - -0.0001 %
+     - +0.0007 %
+   * - accuracy first_sample_err_pct
+     - -0.013 %
+     - -0.020 %
+     - -0.036 %
+     - -0.018 %
+     - -0.029 %
+     - -0.072 %
+   * - accuracy out_cm_err_mv
+     - -1.50 mV
+     - -1.50 mV
+     - -1.71 mV
+     - -0.09 mV
+     - +0.03 mV
+     - +0.24 mV
+   * - loop pm_dm_deg (crossover)
+     - 73.2 deg (77 MHz)
+     - 78.7 deg (53 MHz)
+     - 83.3 deg (32 MHz)
+     - 70.4 deg (62 MHz)
+     -
+     - 82.0 deg (26 MHz)
+   * - loop pm_cm_deg
+     - 84.2 deg
+     - 85.0 deg
+     - 84.1 deg
+     - 83.2 deg
+     -
+     - 83.0 deg
+   * - loop pm_sampling_deg
+     - 65.0 deg
+     - 70.7 deg
+     - 80.0 deg
+     - 65.7 deg
+     -
+     - 87.9 deg
+   * - startup start_us
+     - 4.1 us
+     - 4.1 us
+     - 4.0 us
+     -
+     -
+     -
+   * - clocks gap_ns
+     - 1.85 ns
+     - 1.85 ns
+     - 1.85 ns
+     -
+     -
+     -
+   * - noise noise_uv
+     - 377.6 uV
+     - 224.6 uV
+     - 142.5 uV
+     -
+     -
+     -
+
+At gain eight the evaluation loop crosses over at 26 MHz at ss_hot, so the
+step misses its 0.1 % 40 ns after the rising clk edge. The compensation
+select that the core takes on comp8 is meant for this, and the stage already
+drives it. At gain two the differential margin is lowest at ss_cold (61.9 deg
+at 90 MHz on the schematic, against 70.3 deg at gain four), which leaves little
+for the extraction.
