@@ -581,8 +581,9 @@ Figures at the three gains
 
 The table gives the whole-stage benches at tt and ss_hot, each from
 ``signoff sim signoff/docara.toml BENCH --corner CORNER --samples 0
---at gain=GAIN --schematic`` on commit 11387d8 (noise on the commit after it).
-The core's schematic stands in for its extraction until the drawn core has
+--at gain=GAIN --schematic``. The netlists in every run are those of commit
+af3a6cd, and the transfer and noise decks those of commit 463bdb9. The core's
+schematic stands in for its extraction until the drawn core has
 the compensation-select pins. The CMRR of a run without mismatch is above
 160 dB and says nothing, so it is left out.
 
@@ -601,14 +602,14 @@ the compensation-select pins. The CMRR of a run without mismatch is above
      - +0.00005 %
      - -0.00003 %
      - -0.0008 %
-     -
+     - -0.0006 %
      - +0.00005 %
    * - transfer power_mw
      - 4.314 mW
      - 4.312 mW
      - 4.318 mW
-     - 3.570 mW
-     -
+     - 3.571 mW
+     - 3.571 mW
      - 3.574 mW
    * - step settle_err_pct
      - 0.0060 %
@@ -650,21 +651,21 @@ the compensation-select pins. The CMRR of a run without mismatch is above
      - 78.7 deg (53 MHz)
      - 83.3 deg (32 MHz)
      - 70.4 deg (62 MHz)
-     -
+     - 76.8 deg (43 MHz)
      - 82.0 deg (26 MHz)
    * - loop pm_cm_deg
      - 84.2 deg
      - 85.0 deg
      - 84.1 deg
      - 83.2 deg
-     -
+     - 83.9 deg
      - 83.0 deg
    * - loop pm_sampling_deg
      - 65.0 deg
      - 70.7 deg
      - 80.0 deg
      - 65.7 deg
-     -
+     - 73.8 deg
      - 87.9 deg
    * - startup start_us
      - 4.1 us
@@ -694,3 +695,25 @@ select that the core takes on comp8 is meant for this, and the stage already
 drives it. At gain two the differential margin is lowest at ss_cold (61.9 deg
 at 90 MHz on the schematic, against 70.3 deg at gain four), which leaves little
 for the extraction.
+
+With mismatch at tt (``--samples 20 --at gain=GAIN``, commit 463bdb9), mean
+minus and plus 3 sigma:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Gain two
+     - Gain eight
+   * - gain_err_pct
+     - -0.090 to +0.087 %
+     - -0.061 to +0.074 %
+   * - offset_mv
+     - -0.180 to +0.195 mV
+     - -0.045 to +0.050 mV
+   * - cmrr_db (mean minus 3 sigma)
+     - 66.1 dB
+     - 66.7 dB
+   * - out_cm_err_mv
+     - -12.6 to +18.1 mV
+     - -12.5 to +17.7 mV
