@@ -405,3 +405,315 @@ no such change, so the first cycle was dropped and ready came one edge late
 end of an evaluation that had not happened. The model now also takes a clk
 held at 0 as seen low, and a fall that ends no evaluation leaves it in
 sampling.
+
+Gain settings and the input switch
+----------------------------------
+
+C1 is now eight units a side in three groups on one bottom plate: two units
+always on node A, two more (a4) for gains four and eight, and four more (a8)
+for gain eight. Each group's node-A plate reaches node A through a static
+NMOS-led switch and is held at va through a second one while its group is out.
+Note that the bottom plate carries all eight units at every gain, because the
+held groups keep their plates on it, so S1 always drives about 2 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Size (NMOS / PMOS, um)
+     - Resistance, tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - S1, bootstrapped, at 0.9 V
+     - 30 / none
+     - 27 Ohm
+     - 41 Ohm
+     - 26 Ohm
+     - 18 Ohm
+   * - S2 at 0.9 V
+     - 110 / 70
+     - 25 Ohm
+     - 121 Ohm
+     - 274 Ohm
+     - 8 Ohm
+   * - S4 at 0.9 V
+     - 10 / 10
+     - 254 Ohm
+     - 1.05 kOhm
+     - 2.13 kOhm
+     - 98 Ohm
+   * - a4 group to node A, at 0.5 V
+     - 5 / 0.42
+     - 213 Ohm
+     - 388 Ohm
+     - 268 Ohm
+     - 128 Ohm
+   * - a8 group to node A, at 0.5 V
+     - 10 / 0.42
+     - 108 Ohm
+     - 196 Ohm
+     - 128 Ohm
+     - 63 Ohm
+
+The resistances come from DC operating points of the switch alone (1 mV across
+it), and S1's from a 20 uA load current at the end of a 60 ns track phase.
+The static switches are weakest hot rather than cold, since at 0.5 V the NMOS
+has plenty of overdrive and its mobility sets the figure. With their units the
+worst poles are 820 MHz (a4, 0.5 pF) and 810 MHz (a8, 1 pF), both at ss_hot.
+
+**A wider transmission gate could not linearise S1.** We first tried to keep
+S1 a transmission gate and widen it. On a scratch deck of S1 alone driving the
+eight C1 units at ss_cold, with a 1.09 MHz full-scale sine and 64 coherent
+samples, the 10/10 gate gave 51.5 dB of SFDR at gain four. At gain two (0.5 Vpp)
+a 200/200 gate reached 67.1 dB and a 200/400 gate 70.5 dB, and each doubling
+of width gained less than the one before, because the gate's own junctions on
+the plate add a level-dependent capacitance behind the 100 Ohm source. The gate
+resistance at 0.9 V and ss_cold is 25 kOhm um against 3.4 kOhm um at 0.65 V,
+since both halves sit near threshold there. S1 is now a bootstrapped NMOS
+(docara_bootstrap) whose gate follows the input at about 1.48 V above it at
+ss_cold. Its resistance changes by 0.6 Ohm across the gain-two input range, and
+the same scratch deck reads more than 130 dB at every corner. It loads phi1 and
+phi1b with 6 um of NMOS and 1 um of PMOS a side, less than the old 10/10 gate,
+so the clock generator keeps its sizes.
+
+**S2 measured 905 Ohm at ss_cold.** At 0.9 V and 1.62 V both halves of a
+transmission gate are close to threshold at -40 C, and the 40/20 gate measured
+905 Ohm against the 300 Ohm that the architecture asks for. It is now 110/70
+(274 Ohm). The heavier phi2 lines leave the clocks bench at 2.20 ns of gap and
+3.61 ns of clk-to-phi2 delay at ss_hot, and 1.60 ns of gap at ff_cold. The
+early phases lead by 0.40 ns at ff_cold (0.41 ns in the first release) and
+0.90 ns at ss_hot.
+
+**Any .if block breaks the kit's models in ngspice 45.** A deck that holds an
+.if block, even `.if (1)`, fails with "Undefined parameter [rrdl]" and similar
+lines, because the resistor and capacitor models then read parameters that the
+rescap files define later in the header. The tie-cell stand-in
+(spice/docara_ctrl_tie.spice) therefore does not choose its levels with .if.
+It decodes gain1 and gain0, which every deck drives from its gain parameter,
+with the kit's inv_1 and nor2_1 cells and ties ready high with a conb_1. It
+applies a code at once, without the synchroniser of the real logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Control netlist
+   * - transfer, startup
+     - spice/docara_ctrl_tie.spice now, spice/docara_ctrl.spice once the logic lands (one include line)
+   * - step, accuracy, clocks, psrr, sine, model ramp
+     - spice/docara_ctrl_tie.spice
+   * - loop, noise (held.inc)
+     - spice/docara_ctrl_tie.spice
+
+**The transfer bench took about 112 s of CPU.** It held each of its 16 levels
+four cycles and ran at a 0.2 ns maximum step, and on the extracted core at tt
+it took 112 s of CPU on this machine (commit 95c242f, gain_err_pct = -0.0021 %).
+A held level repeats after one cycle, so from the second sample on the
+finite-gain term of the hold capacitor cancels (the first-sample row covers the
+first one), and the second sample gives the same gain as the fourth. The bench
+now holds each level two cycles and reads the second, keeps its 16 levels,
+runs at a 1 ns maximum step, and saves only the outputs and the supply. The
+first level is held until 700 ns, so that the real logic has applied its code
+(about three falling edges after rst_n is released at 100 ns) well before the
+first read.
+
+The figure holds. On the schematic at tt the old protocol (four cycles, 0.2 ns)
+on the new network reads 0.00078 % and 4.3118 mW, and the new deck 0.00005 %
+and 4.3122 mW. The extracted core cannot be simulated from this branch until
+the drawn core has its compensation-select pins, so we timed the new deck by
+hand with the extraction of the core at commit 95c242f, its pin list extended
+by the two unused pins. It took 38.9 s of CPU and read 0.00005 % and
+4.3127 mW (55.5 s at a 0.5 ns maximum step, with the same figures to 0.0002 %).
+On the schematic the bench now takes 21 s of signoff's CPU against 61 s
+before.
+
+**The noise bench read the gain groups at node A.** With the island taken as
+the C1 plate against node A alone, the noise bench read 239 uV at gain four
+and tt (island 209 uV), against 222 uV (island 191 uV) for the first release.
+The a4 group reaches node A through its static switch, whose own noise lies
+between the group's top plate and node A, and the sampled charge sits on that
+top plate, not on node A. The island is now read at each group's top plate,
+weighted by the group's share of C1, and the bench gives 224.6 uV at gain four
+(island 192.7 uV), 377.6 uV at gain two and 142.5 uV at gain eight.
+
+Sampled SFDR on the whole stage
+-------------------------------
+
+The sine bench (benches/sine.sp with benches/sfdr.py) drives a full-scale
+1.09375 MHz sine, seven periods in 64 samples at 10 MS/s, and reads the
+differential output at the falling clk edges after eight cycles of warm-up.
+The figures below are from ``make sine SIMFLAGS=--schematic`` on commit
+af3a6cd, with the core's schematic because the drawn core does not have its
+compensation-select pins yet. Every run is above the 75 dB of the
+sfdr_sampled row, which gates ss_cold at gain eight.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain two
+     - Gain four
+     - Gain eight
+   * - tt
+     - 102.9 dB
+     - 105.0 dB
+     - 104.2 dB
+   * - ss_hot
+     - 100.4 dB
+     - 97.6 dB
+     - 90.6 dB
+   * - ss_cold
+     - 97.1 dB
+     - 99.6 dB
+     - 88.6 dB
+   * - ff_cold
+     - 94.4 dB
+     - 98.1 dB
+     - 95.3 dB
+
+The largest spur is mostly the third harmonic (bin 21). At ss_cold and gain
+eight it lies at half the sample rate (bin 32), where no harmonic below the
+32nd falls.
+
+Figures at the three gains
+--------------------------
+
+The table gives the whole-stage benches at tt and ss_hot, each from
+``signoff sim signoff/docara.toml BENCH --corner CORNER --samples 0
+--at gain=GAIN --schematic``. The netlists in every run are those of commit
+af3a6cd, and the transfer and noise decks those of commit 463bdb9. The core's
+schematic stands in for its extraction until the drawn core has
+the compensation-select pins. The CMRR of a run without mismatch is above
+160 dB and says nothing, so it is left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, gain two
+     - tt, gain four
+     - tt, gain eight
+     - ss_hot, gain two
+     - ss_hot, gain four
+     - ss_hot, gain eight
+   * - transfer gain_err_pct
+     - +0.0012 %
+     - +0.00005 %
+     - -0.00003 %
+     - -0.0008 %
+     - -0.0006 %
+     - +0.00005 %
+   * - transfer power_mw
+     - 4.314 mW
+     - 4.312 mW
+     - 4.318 mW
+     - 3.571 mW
+     - 3.571 mW
+     - 3.574 mW
+   * - step settle_err_pct
+     - 0.0060 %
+     - 0.0060 %
+     - 0.0166 %
+     - 0.0086 %
+     - 0.0100 %
+     - 0.139 %, missed
+   * - step lag_ns
+     - 2.88 ns
+     - 2.88 ns
+     - 2.87 ns
+     - 3.65 ns
+     - 3.65 ns
+     - 3.65 ns
+   * - accuracy gain_err_pct
+     - +0.0025 %
+     - +0.0007 %
+     - -0.0001 %
+     - +0.00002 %
+     - -0.0001 %
+     - +0.0007 %
+   * - accuracy first_sample_err_pct
+     - -0.013 %
+     - -0.020 %
+     - -0.036 %
+     - -0.018 %
+     - -0.029 %
+     - -0.072 %
+   * - accuracy out_cm_err_mv
+     - -1.50 mV
+     - -1.50 mV
+     - -1.71 mV
+     - -0.09 mV
+     - +0.03 mV
+     - +0.24 mV
+   * - loop pm_dm_deg (crossover)
+     - 73.2 deg (77 MHz)
+     - 78.7 deg (53 MHz)
+     - 83.3 deg (32 MHz)
+     - 70.4 deg (62 MHz)
+     - 76.8 deg (43 MHz)
+     - 82.0 deg (26 MHz)
+   * - loop pm_cm_deg
+     - 84.2 deg
+     - 85.0 deg
+     - 84.1 deg
+     - 83.2 deg
+     - 83.9 deg
+     - 83.0 deg
+   * - loop pm_sampling_deg
+     - 65.0 deg
+     - 70.7 deg
+     - 80.0 deg
+     - 65.7 deg
+     - 73.8 deg
+     - 87.9 deg
+   * - startup start_us
+     - 4.1 us
+     - 4.1 us
+     - 4.0 us
+     -
+     -
+     -
+   * - clocks gap_ns
+     - 1.85 ns
+     - 1.85 ns
+     - 1.85 ns
+     -
+     -
+     -
+   * - noise noise_uv
+     - 377.6 uV
+     - 224.6 uV
+     - 142.5 uV
+     -
+     -
+     -
+
+At gain eight the evaluation loop crosses over at 26 MHz at ss_hot, so the
+step misses its 0.1 % 40 ns after the rising clk edge. The compensation
+select that the core takes on comp8 is meant for this, and the stage already
+drives it. At gain two the differential margin is lowest at ss_cold (61.9 deg
+at 90 MHz on the schematic, against 70.3 deg at gain four), which leaves little
+for the extraction.
+
+With mismatch at tt (``--samples 20 --at gain=GAIN``, commit 463bdb9), mean
+minus and plus 3 sigma:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Gain two
+     - Gain eight
+   * - gain_err_pct
+     - -0.090 to +0.087 %
+     - -0.061 to +0.074 %
+   * - offset_mv
+     - -0.180 to +0.195 mV
+     - -0.045 to +0.050 mV
+   * - cmrr_db (mean minus 3 sigma)
+     - 66.1 dB
+     - 66.7 dB
+   * - out_cm_err_mv
+     - -12.6 to +18.1 mV
+     - -12.5 to +17.7 mV

@@ -9,12 +9,16 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 STUB = ROOT / "tests" / "cases" / "stub_stage.inc"
+# the stand-ins take their setting from the gain pins, so the decks' logic netlist stays out
+CONTROL = (".include spice/docara_ctrl_tie.spice", ".include spice/docara_ctrl.spice")
 FIGURE = re.compile(r"^([a-z_0-9]+)\s+=\s+(\S+)")
 
 
@@ -29,7 +33,7 @@ def run_bench(bench, tmp_path, params=(), edit=None, fixture="benches/stage.inc"
         if line.strip() == f".include {fixture}":
             deck.append(f".include {stub}")
             deck.extend(params)
-        elif line.strip() not in dropped:
+        elif line.strip() not in dropped and line.strip() not in CONTROL:
             deck.append(line)
     text = "\n".join(deck) + "\n"
     if edit:
@@ -59,6 +63,20 @@ def test_transfer_gain_and_power(tmp_path):
     assert figures["power_mw"] == pytest.approx(1.8 * (1e-3 + 20e-6) * 1e3, rel=1e-3)
 
 
+def with_gain(gain):
+    def edit(text):
+        assert ".param gain=4\n" in text
+        return text.replace(".param gain=4\n", f".param gain={gain}\n")
+    return edit
+
+
+@pytest.mark.parametrize("gain", [2, 8])
+def test_transfer_follows_gain(tmp_path, gain):
+    # the stand-in takes its gain from the pins, and the staircase shrinks with it
+    figures = run_bench("transfer", tmp_path, edit=with_gain(gain))
+    assert figures["gain_err_pct"] == pytest.approx(0.5, abs=0.005)
+
+
 def test_transfer_gain_sign(tmp_path):
     figures = run_bench("transfer", tmp_path, [".param gain_error=-0.01"])
     assert figures["gain_err_pct"] == pytest.approx(-1.0, abs=0.005)
@@ -85,6 +103,15 @@ def test_accuracy_signs_and_cm(tmp_path):
     assert figures["offset_mv"] == pytest.approx(-2.0 * 3.984 / 4, abs=0.002)
     assert figures["gain_err_pct"] == pytest.approx(-0.4, abs=0.005)
     assert figures["cmrr_db"] == pytest.approx(40.0, abs=0.05)
+
+
+@pytest.mark.parametrize("gain", [2, 8])
+def test_accuracy_follows_gain(tmp_path, gain):
+    figures = run_bench("accuracy", tmp_path, edit=with_gain(gain))
+    # the offset is referred to the input at the selected gain, and cmrr against it
+    assert figures["offset_mv"] == pytest.approx(1.005, abs=0.002)
+    assert figures["gain_err_pct"] == pytest.approx(0.5, abs=0.005)
+    assert figures["cmrr_db"] == pytest.approx(20 * math.log10(gain / 0.004), abs=0.05)
 
 
 def test_accuracy_common_mode_error(tmp_path):
@@ -234,7 +261,13 @@ def test_caps_netlist_is_current():
     spec.loader.exec_module(module)
     committed = (ROOT / "spice" / "docara_caps.spice").read_text()
     assert module.netlist() == committed
-    assert committed.count("sky130_fd_pr__cap_mim_m3_1") == 18
+    assert committed.count("sky130_fd_pr__cap_mim_m3_1") == 26
+    units = [line.split()[1:3] for line in committed.splitlines() if line.startswith("xc")]
+    for side in "pn":
+        c1 = [top for top, bottom in units if bottom == f"c1{side}"]
+        assert (c1.count(f"a{side}"), c1.count(f"a4{side}"), c1.count(f"a8{side}")) == (2, 2, 4)
+        assert units.count([f"a{side}", f"c2{side}"]) == 1
+        assert units.count([f"c3{side}", f"out{side}"]) == 4
 
 
 # loop
@@ -392,6 +425,19 @@ def test_noise_keeps_node_a_correlated(tmp_path):
     assert figures["noise_island_uv"] == pytest.approx(expected, rel=0.03)
 
 
+def test_noise_reads_each_group_at_gain_eight(tmp_path):
+    # the a8 group is half of C1 at gain eight, so its plates' kT/C counts at half weight,
+    # and the output is referred by eight
+    def edit(text):
+        assert ".param gain=4\n" in text
+        return text.replace(".param gain=4\n", ".param gain=8\n")
+    figures = run_noise(tmp_path, [".temp 27", ".param group_noise=1 cgroup=0.5p"], edit=edit)
+    plates = math.sqrt(2) * kt_over_c(1e-12)
+    groups = math.sqrt(2) * 0.5 * kt_over_c(0.5e-12)
+    assert figures["noise_island_uv"] == pytest.approx(math.hypot(plates, groups) * 1e6, rel=0.03)
+    assert figures["noise_eval_uv"] == pytest.approx(math.sqrt(2) * kt_over_c(1e-12) * 1e6 / 8, rel=0.03)
+
+
 def test_noise_fails_without_the_circuit(tmp_path):
     figures = run_noise(tmp_path, [".temp 27"],
                         edit=lambda text: text.replace(f".include {NOISE_STUB}", ""))
@@ -465,3 +511,79 @@ def test_psrr_silent_without_stage(tmp_path):
     figures = run_bench("psrr", tmp_path,
                         edit=lambda text: text.replace(f".include {STUB}", ""))
     assert "psrr_db" not in figures
+
+
+# sine record and its SFDR
+
+SFDR = ROOT / "benches" / "sfdr.py"
+
+
+def write_record(path, values, header=True):
+    rows = ["time vdiff"] if header else []
+    rows += [f"{9e-7 + 1e-7 * index:.6e} {value:.12e}" for index, value in enumerate(values)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def tone(cycles, amplitude, phase=0.0):
+    return amplitude * np.sin(2 * np.pi * cycles * np.arange(64) / 64 + phase)
+
+
+def run_sfdr(path):
+    result = subprocess.run([sys.executable, str(SFDR), str(path)], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result.returncode, figures
+
+
+def test_sfdr_known_spur(tmp_path):
+    record = tmp_path / "sine_samples.dat"
+    write_record(record, 0.1 + tone(7, 0.5, 0.3) + tone(21, 0.5e-4))
+    code, figures = run_sfdr(record)
+    assert code == 0
+    assert figures["sfdr_db"] == pytest.approx(80.0, abs=0.01)
+    assert figures["fundamental_v"] == pytest.approx(0.5, rel=1e-4)
+    assert figures["spur_bin"] == 21
+
+
+@pytest.mark.parametrize("second, third, worst, spur", [(1e-3, 1e-4, 53.98, 14), (1e-4, 1e-3, 53.98, 21)])
+def test_sfdr_takes_largest_spur(tmp_path, second, third, worst, spur):
+    record = tmp_path / "sine_samples.dat"
+    write_record(record, tone(7, 0.5) + tone(14, second) + tone(21, third))
+    code, figures = run_sfdr(record)
+    assert code == 0
+    assert figures["sfdr_db"] == pytest.approx(worst, abs=0.01)
+    assert figures["spur_bin"] == spur
+
+
+def test_sfdr_fails_on_missing_short_or_garbled_record(tmp_path):
+    assert run_sfdr(tmp_path / "absent.dat") == (1, {})
+    short = tmp_path / "short.dat"
+    write_record(short, tone(7, 0.5)[:63])
+    assert run_sfdr(short) == (1, {})
+    garbled = tmp_path / "garbled.dat"
+    write_record(garbled, tone(7, 0.5))
+    garbled.write_text(garbled.read_text().replace("e-01", "e-0x", 1))
+    assert run_sfdr(garbled) == (1, {})
+
+
+def test_sfdr_fails_when_the_input_is_not_the_largest_tone(tmp_path):
+    record = tmp_path / "sine_samples.dat"
+    write_record(record, tone(7, 0.01) + tone(21, 0.5))
+    assert run_sfdr(record) == (1, {})
+
+
+@pytest.mark.parametrize("gain", [2, 8])
+def test_sine_bench_on_stand_in(tmp_path, gain):
+    # The linear stand-in gives full scale at every gain and no spur. Its ideal switches
+    # need a finer time step than the transistors to keep the solver's error that low.
+    def edit(text):
+        assert "tran 100n 7201n 0 0.5n" in text
+        return with_gain(gain)(text.replace("tran 100n 7201n 0 0.5n", "tran 100n 7201n 0 0.05n"))
+    run_bench("sine", tmp_path, edit=edit)
+    code, figures = run_sfdr(tmp_path / "sine_samples.dat")
+    assert code == 0
+    assert figures["fundamental_v"] == pytest.approx(0.5 * 1.005, rel=2e-3)
+    assert figures["sfdr_db"] > 120
