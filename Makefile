@@ -9,7 +9,7 @@ MODEL_BENCHES := docara_tb docara_reset_tb
 
 PYTHON_EXE ?= python3
 
-.PHONY: typical blocks gains sine test bench-tests model-test signoff caps gds layout-png signoff-core plots \
+.PHONY: typical blocks gains sine sweep test bench-tests model-test signoff caps gds layout-png signoff-core plots \
 	logic flow ctrl-spice ctrl
 
 # the whole stage at tt with the extracted core, no mismatch
@@ -34,6 +34,15 @@ sine: gds
 	  xargs -P 2 -n 2 sh -c '$(SIGNOFF) sim $(CONFIG) sine --corner $$0 --samples 0 --at gain=$$1 $(SIMFLAGS) \
 	    --out build/sim/sine-$$0-$$1 > build/sim/sine-$$0-$$1.log 2>&1; status=$$?; \
 	    grep "^sine" build/sim/sine-$$0-$$1.log; exit $$status'
+
+# The full mismatch sweep: the accuracy bench on 20 samples at every corner and gain,
+# one corner and gain at a time on two cores. A missed row does not stop the sweep.
+sweep: gds
+	@mkdir -p build/sweep; status=0; for corner in $(CORNERS); do for gain in 2 4 8; do \
+	  $(SIGNOFF) sim $(CONFIG) accuracy --corner $$corner --samples 20 --at gain=$$gain -j 2 $(SIMFLAGS) \
+	    --out build/sweep/accuracy-$$corner-$$gain > build/sweep/accuracy-$$corner-$$gain.log 2>&1 || status=1; \
+	  grep "mismatch\|^row" build/sweep/accuracy-$$corner-$$gain.log; \
+	done; done; exit $$status
 
 # the block benches, which no row runs, at every corner (schematic OTA)
 blocks:

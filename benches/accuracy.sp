@@ -39,7 +39,7 @@ set gain_set = $&gain_op
 alterparam cmfb_settled = $&vbp_op
 reset
 save v(vdd) v(outp) v(outn)
-tran 0.2n 3101n
+tran 0.5n 3101n
 let vdiff = v(outp) - v(outn)
 
 meas tran vout_zero find vdiff at=600n

@@ -1,6 +1,7 @@
 Docara clocks: phase lines loaded by every switch of the stage
 .param gain=4
 .include benches/stage.inc
+.include benches/setting.inc
 .include spice/docara_ctrl_tie.spice
 vsupply vdd 0 {vdd}
 .param reset_release=100n

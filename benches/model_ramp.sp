@@ -1,6 +1,7 @@
 Docara model comparison: 16-level ramp on the whole stage, a new level every cycle
 .param gain=4
 .include benches/stage.inc
+.include benches/setting.inc
 .include spice/docara_ctrl_tie.spice
 vsupply vdd 0 {vdd}
 .param reset_release=100n

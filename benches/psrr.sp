@@ -1,6 +1,7 @@
 Docara supply rejection: 1 MHz ripple on vdd, differential output read at the falling clk edges
 .param gain=4
 .include benches/stage.inc
+.include benches/setting.inc
 .include spice/docara_ctrl_tie.spice
 vgainvalue gainvalue 0 {gain}
 .param reset_release=100n

@@ -1,6 +1,7 @@
 Docara sine: coherent 64-sample record of a full-scale 1.09375 MHz input, read at the falling clk edges
 .param gain=4
 .include benches/stage.inc
+.include benches/setting.inc
 .include spice/docara_ctrl_tie.spice
 vsupply vdd 0 {vdd}
 .param reset_release=100n

@@ -11,11 +11,9 @@ rsrcp srcp inp 100
 rsrcn srcn inn 100
 rclk clksrc clk 200
 
-* Gain pins follow the deck's gain parameter from t=0, and rst_n is released on the
-* falling clk edge at reset_release. Both swing with the supply, as the chip's own
-* drivers do, through 200 Ohm.
-bgain1 gain1src 0 v = {gain == 8 ? 1 : 0}*v(vdd)
-bgain0 gain0src 0 v = {gain == 2 ? 1 : 0}*v(vdd)
+* rst_n is released on the falling clk edge at reset_release. The control pins swing
+* with the supply, as the chip's own drivers do, through 200 Ohm; their levels come
+* from benches/setting.inc or from the deck.
 vresetunit resetunit 0 pwl(0 0 {reset_release} 0 {reset_release + 0.2n} 1)
 breset rstsrc 0 v = v(vdd)*v(resetunit)
 rgain1 gain1src gain1 200

@@ -1,6 +1,7 @@
 Docara step: 1 Vpp output step with a stretched evaluation phase
 .param gain=4
 .include benches/stage.inc
+.include benches/setting.inc
 .include spice/docara_ctrl_tie.spice
 vsupply vdd 0 {vdd}
 .param reset_release=100n

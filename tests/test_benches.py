@@ -33,6 +33,8 @@ def run_bench(bench, tmp_path, params=(), edit=None, fixture="benches/stage.inc"
         if line.strip() == f".include {fixture}":
             deck.append(f".include {stub}")
             deck.extend(params)
+        elif line.strip().startswith(".include benches/"):
+            deck.append(f".include {ROOT / line.split()[1]}")
         elif line.strip() not in dropped and line.strip() not in CONTROL:
             deck.append(line)
     text = "\n".join(deck) + "\n"
@@ -229,9 +231,10 @@ def test_clocks_fail_without_clock(tmp_path):
 
 # startup
 
-def test_startup_follows_supply(tmp_path):
+@pytest.mark.parametrize("bench", ["startup", "startup_standin"])
+def test_startup_follows_supply(tmp_path, bench):
     # the stand-in's common mode is vdd/2, within 10 mV once the 1 us ramp ends
-    figures = run_bench("startup", tmp_path)
+    figures = run_bench(bench, tmp_path)
     assert figures["start_us"] == pytest.approx(1.0, abs=1e-6)
 
 

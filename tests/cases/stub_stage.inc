@@ -98,8 +98,6 @@ bibias vdd ibias i = 20u*tanh((v(vdd) - v(ibias))/50m)
 rsrcp srcp inp 100
 rsrcn srcn inn 100
 rclk clksrc clk 200
-bgain1 gain1src 0 v = {gain == 8 ? 1 : 0}*v(vdd)
-bgain0 gain0src 0 v = {gain == 2 ? 1 : 0}*v(vdd)
 vresetunit resetunit 0 pwl(0 0 {reset_release} 0 {reset_release + 0.2n} 1)
 breset rstsrc 0 v = v(vdd)*v(resetunit)
 rgain1 gain1src gain1 200
