@@ -1,6 +1,7 @@
 Docara accuracy: offset, held gain, first sample after a jump, sampled CMRR
 .param gain=4
 .include benches/stage.inc
+.include benches/setting.inc
 .include spice/docara_ctrl_tie.spice
 vsupply vdd 0 {vdd}
 vgainvalue gainvalue 0 {gain}
@@ -39,7 +40,7 @@ set gain_set = $&gain_op
 alterparam cmfb_settled = $&vbp_op
 reset
 save v(vdd) v(outp) v(outn)
-tran 0.5n 3101n
+tran 0.2n 3101n
 let vdiff = v(outp) - v(outn)
 
 meas tran vout_zero find vdiff at=600n
