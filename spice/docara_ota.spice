@@ -4,6 +4,7 @@
 * at ss_cold).
 
 .subckt docara_ota vdd vss inp inn outp outn ctrl cmref cmsense cmload vbp vbpc vbnc vbn
++ comp8 comp8b
 
 * tail, 700 uA on vbp
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=420 l=1 nf=28 ad=121.8 as=121.8 pd=840.58 ps=840.58
@@ -28,20 +29,36 @@ xpcasn firstn vbpc loadn vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=7 ad=20.3
 xloadp loadp cmload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=29 as=29 pd=200.58 ps=200.58
 xloadn loadn cmload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=29 as=29 pd=200.58 ps=200.58
 
-* output drivers, 400 uA a side
+* output drivers, 445 uA a side at tt
 xdrvp outp firstn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xdrvn outn firstp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* output sources, 400 uA a side on the CMFB control
+* output sources on the CMFB control, 445 uA a side at tt
 xsrcp outp ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=69.6 as=69.6 pd=480.58 ps=480.58
 xsrcn outn ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
-* Miller compensation; the 400 Ohm poly nulling resistor sits above 1/gm2 at every
-* corner, so its zero stays in the left half plane
-xzp firstn zp sky130_fd_pr__res_generic_po w=1 l=8
-xzn firstp zn sky130_fd_pr__res_generic_po w=1 l=8
-xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
-xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+* Miller compensation, 1.4 pF a side in two parts. At gain eight (comp8 high) the 0.6 pF
+* part is switched out, because beta in evaluation falls to 0.10 and the whole capacitor
+* would put the crossover near 24 MHz at ss_hot. Each part has its own poly nulling
+* resistor (610 Ohm on 0.8 pF, 770 Ohm plus the switch on 0.6 pF, tt), both above 1/gm2,
+* so the zero stays in the left half plane at every gain.
+xzp firstn zp sky130_fd_pr__res_generic_po w=1 l=12
+xzn firstp zn sky130_fd_pr__res_generic_po w=1 l=12
+xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* Switched part. The switch sits at the first-stage end, which rests at 0.74 to 0.79 V
+* and moves only by the output over the second stage's gain, so the output swing never
+* reaches it. Measured there: 85 Ohm at tt, 240 Ohm at ss_hot, 400 Ohm at ss_cold and
+* 40 Ohm at ff_cold, well under the 770 Ohm beside it. The PMOS only helps at ss_cold.
+xcompp firstn comp8b zsp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcompn firstp comp8b zsn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcompbp firstn comp8 zsp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcompbn firstp comp8 zsn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xzsp zsp zp8 sky130_fd_pr__res_generic_po w=1 l=15
+xzsn zsn zn8 sky130_fd_pr__res_generic_po w=1 l=15
+xcc8p zp8 outp sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4
+xcc8n zn8 outn sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4
 
 * CMFB reference: one driver finger on each first-stage output into three source
 * fingers. The CMFB then holds the sources where they carry what the drivers draw at
