@@ -21,10 +21,18 @@ DEVICES = {
     "xdrvn": ("nfet", 10.0, 8, 0.5, ("outn", "firstp", "vss", "vss")),
     "xsrcp": ("pfet_lvt", 20.0, 12, 1.0, ("outp", "ctrl", "vdd", "vdd")),
     "xsrcn": ("pfet_lvt", 20.0, 12, 1.0, ("outn", "ctrl", "vdd", "vdd")),
-    "xzp": ("res", 1.0, 1, 8.0, ("firstn", "zp")),
-    "xzn": ("res", 1.0, 1, 8.0, ("firstp", "zn")),
-    "xccp": ("mim", 26.5, 1, 26.5, ("zp", "outp")),
-    "xccn": ("mim", 26.5, 1, 26.5, ("zn", "outn")),
+    "xzp": ("res", 1.0, 1, 14.0, ("firstn", "zp")),
+    "xzn": ("res", 1.0, 1, 14.0, ("firstp", "zn")),
+    "xccp": ("mim", 20.0, 1, 20.0, ("zp", "outp")),
+    "xccn": ("mim", 20.0, 1, 20.0, ("zn", "outn")),
+    "xcompp": ("nfet_lvt", 10.0, 2, 0.15, ("firstn", "comp8b", "zsp", "vss")),
+    "xcompn": ("nfet_lvt", 10.0, 2, 0.15, ("firstp", "comp8b", "zsn", "vss")),
+    "xcompbp": ("pfet_lvt", 5.0, 2, 0.35, ("firstn", "comp8", "zsp", "vdd")),
+    "xcompbn": ("pfet_lvt", 5.0, 2, 0.35, ("firstp", "comp8", "zsn", "vdd")),
+    "xzsp": ("res", 1.0, 1, 22.0, ("zsp", "zp8")),
+    "xzsn": ("res", 1.0, 1, 22.0, ("zsn", "zn8")),
+    "xcc8p": ("mim", 16.5, 1, 16.5, ("zp8", "outp")),
+    "xcc8n": ("mim", 16.5, 1, 16.5, ("zn8", "outn")),
     "xrefp": ("nfet", 10.0, 1, 0.5, ("cmref", "firstp", "vss", "vss")),
     "xrefn": ("nfet", 10.0, 1, 0.5, ("cmref", "firstn", "vss", "vss")),
     "xrefd": ("pfet_lvt", 20.0, 3, 1.0, ("cmref", "cmref", "vdd", "vdd")),
@@ -47,10 +55,10 @@ DEVICES = {
     "xs1a_p": ("pfet_lvt", 2.0, 1, 0.35, ("crpo", "phi1b", "vcm", "vdd")),
     "xs1b_n": ("nfet_lvt", 1.0, 1, 0.15, ("crno", "phi1", "vcm", "vss")),
     "xs1b_p": ("pfet_lvt", 2.0, 1, 0.35, ("crno", "phi1b", "vcm", "vdd")),
-    "xs1c_n": ("nfet_lvt", 1.0, 1, 0.15, ("crpc", "phi1", "cmref", "vss")),
-    "xs1c_p": ("pfet_lvt", 2.0, 1, 0.35, ("crpc", "phi1b", "cmref", "vdd")),
-    "xs1d_n": ("nfet_lvt", 1.0, 1, 0.15, ("crnc", "phi1", "cmref", "vss")),
-    "xs1d_p": ("pfet_lvt", 2.0, 1, 0.35, ("crnc", "phi1b", "cmref", "vdd")),
+    "xs1c_n": ("nfet_lvt", 1.0, 1, 0.15, ("crpc", "phi1", "cmrefh", "vss")),
+    "xs1c_p": ("pfet_lvt", 2.0, 1, 0.35, ("crpc", "phi1b", "cmrefh", "vdd")),
+    "xs1d_n": ("nfet_lvt", 1.0, 1, 0.15, ("crnc", "phi1", "cmrefh", "vss")),
+    "xs1d_p": ("pfet_lvt", 2.0, 1, 0.35, ("crnc", "phi1b", "cmrefh", "vdd")),
     "xs2a_n": ("nfet_lvt", 1.0, 1, 0.15, ("crpo", "phi2", "outp", "vss")),
     "xs2a_p": ("pfet_lvt", 2.0, 1, 0.35, ("crpo", "phi2b", "outp", "vdd")),
     "xs2b_n": ("nfet_lvt", 1.0, 1, 0.15, ("crno", "phi2", "outn", "vss")),
@@ -59,13 +67,20 @@ DEVICES = {
     "xs2c_p": ("pfet_lvt", 2.0, 1, 0.35, ("crpc", "phi2b", "cmfb", "vdd")),
     "xs2d_n": ("nfet_lvt", 1.0, 1, 0.15, ("crnc", "phi2", "cmfb", "vss")),
     "xs2d_p": ("pfet_lvt", 2.0, 1, 0.35, ("crnc", "phi2b", "cmfb", "vdd")),
+    "xdetp": ("pfet_lvt", 10.0, 1, 1.0, ("det", "cmref", "vdd", "vdd")),
+    "xdetn": ("nfet", 10.0, 2, 1.0, ("det", "vbn", "vss", "vss")),
+    "xinvp": ("pfet_lvt", 2.0, 1, 0.35, ("detb", "det", "vdd", "vdd")),
+    "xinvn": ("nfet_lvt", 1.0, 1, 0.15, ("detb", "det", "vss", "vss")),
+    "xtrk_n": ("nfet_lvt", 1.0, 1, 0.15, ("cmrefh", "detb", "cmref", "vss")),
+    "xtrk_p": ("pfet_lvt", 2.0, 1, 0.35, ("cmrefh", "det", "cmref", "vdd")),
 }
 
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "cmfb", "ctrl", "cmsense", "cmload",
-         "vbp", "vbpc", "vbnc", "vbn", "phi1", "phi1b", "phi2", "phi2b", "vcm"]
+         "vbp", "vbpc", "vbnc", "vbn", "phi1", "phi1b", "phi2", "phi2b", "vcm", "comp8", "comp8b"]
 SUPPLIES = {"vdd", "vss", "tail"}
-PAIRS = [("outp", "outn"), ("zp", "zn"), ("firstp", "firstn"), ("loadp", "loadn"), ("foldp", "foldn"),
-         ("inp", "inn"), ("sensetp", "sensetn"), ("crpo", "crno"), ("crpc", "crnc")]
+OUTPUTS = {"outp", "outn"}
+PAIRS = [("outp", "outn"), ("zp", "zn"), ("zp8", "zn8"), ("zsp", "zsn"), ("firstp", "firstn"), ("loadp", "loadn"),
+         ("foldp", "foldn"), ("inp", "inn"), ("sensetp", "sensetn"), ("crpo", "crno"), ("crpc", "crnc")]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
@@ -105,9 +120,9 @@ def spread(low, high, size, pitch):
 
 
 class Canvas:
-    def __init__(self, layout, name):
+    def __init__(self, layout, name, cell=None):
         self.layout = layout
-        self.cell = layout.create_cell(name)
+        self.cell = cell or layout.create_cell(name)
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -192,6 +207,17 @@ def matched(first, second, rows_of, row):
     if row % 2:
         first, second = second, first
     return interleave(first, second, order, ends)
+
+
+def alternated(first, second, order):
+    """Two devices on their own sources, one finger a letter (A first, B second); a run of one
+    device shares its diffusion."""
+    segments, flipped = [], {first: False, second: False}
+    for letter in order:
+        name = first if letter == "A" else second
+        segments.append(fingers(name, 1, "d" if flipped[name] else "s"))
+        flipped[name] = not flipped[name]
+    return segments
 
 
 def dummy(net):
@@ -447,6 +473,62 @@ class Resistor:
         return cv.cell, (0.0, 0.0, x1 + 0.3, y1 + 1.3), lanes
 
 
+class Pair(Group):
+    """The input pair's group. Each run of gate fingers gets a second strap below the diffusion,
+    tied to its strap above by one met1 line over the middle finger, so every finger is fed from
+    both ends. One line a run keeps the gate's coupling to the drain and tail columns small."""
+
+    def draw(self, layout):
+        cell, box, lanes = super().draw(layout)
+        cv = Canvas(layout, self.name, cell)
+        polys = [shape.dbox for shape in cell.shapes(layout.layer(*LAYERS["poly"])).each()]
+        fingers_of = [poly for poly in polys if poly.height() > 5.0]
+        bands = {}
+        for strap in [poly for poly in polys if poly.height() < 1.0]:
+            run = sorted((finger for finger in fingers_of if strap.left <= finger.left and finger.right <= strap.right
+                          and abs(finger.top - strap.top) < 0.01), key=lambda finger: finger.left)
+            y0 = run[0].bottom + 0.13
+            cv.rect("poly", strap.left, y0 - 0.73, strap.right, y0 - 0.36)
+            for finger in run:
+                cv.rect("poly", finger.left, y0 - 0.36, finger.right, y0)
+            xs = spread(strap.left + 0.05, strap.right - 0.05, 0.17, 0.36)
+            for xc in xs:
+                licon(cv, xc, y0 - 0.545)
+                mcon(cv, xc, y0 - 0.545)
+            bands.setdefault(y0, []).extend(xs)
+            cv.rect("li", xs[0] - 0.165, y0 - 0.66, xs[-1] + 0.165, y0 - 0.43)
+            cv.rect("met1", xs[0] - 0.145, y0 - 0.69, xs[-1] + 0.145, y0 - 0.40)
+            middle = run[len(run) // 2]
+            xc = (middle.left + middle.right) / 2
+            cv.rect("met1", xc - 0.07, y0 - 0.69, xc + 0.07, strap.top - 0.04)
+        for y0, xs in bands.items():
+            cv.rect("npc", min(xs) - 0.1, y0 - 0.73, max(xs) + 0.1, y0 - 0.36)
+        return cell, box, lanes
+
+
+class DummyMim:
+    """A 4 um MIM strip with both plates on vss, at each end of a capacitor stack; LVS drops it."""
+
+    def __init__(self, name, width=20.0):
+        self.name, self.width = name, width
+
+    def draw(self, layout):
+        cv = Canvas(layout, self.name)
+        cx, cy = 3.0, 0.8
+        cx1, cy1 = cx + self.width, cy + 4.0
+        cv.rect("capm", cx, cy, cx1, cy1)
+        cv.rect("met3", 0.1, cy - 0.14, cx1 + 0.14, cy1 + 0.14)
+        cv.rect("met4", 0.1, cy + 0.3, cx1 - 0.3, cy1 - 0.3)
+        for xc in spread(cx + 0.5, cx1 - 0.5, 0.2, 2.0):
+            for yc in spread(cy + 0.5, cy1 - 0.5, 0.2, 2.0):
+                via3(cv, xc, yc)
+        y = (cy + cy1) / 2
+        via3(cv, 0.4, y)
+        via2(cv, 0.4, y)
+        cv.rect("met2", 0.0, y - 0.2, 0.7, y + 0.2)
+        return cv.cell, (0.0, 0.0, cx1 + 0.14, cy1 + 0.8), [("vss", y, 0.0, 0.7, "plate")]
+
+
 # floorplan
 
 # input pair rows, first on top; a letter is a two-finger unit (A xinp, B xinn), so the letters
@@ -466,48 +548,65 @@ COLUMNS = [
     # input stage: tail, pair in its own well, sinks and NMOS cascodes
     ("right", [
         Group("tail", "vdd", True, [tail_row(), tail_row()]),
-        Group("pair", "tail", True, [pair_row(order) for order in PAIR_ORDER]),
+        Pair("pair", "tail", True, [pair_row(order) for order in PAIR_ORDER]),
         Group("sinks", "vss", False, [
             [matched("xsinkp", "xsinkn", 2, 0)],
             [matched("xsinkp", "xsinkn", 2, 1)],
-            [fingers("xncasp"), mirrored(fingers("xncasn"))],
+            alternated("xncasp", "xncasn", "ABBAAB"),
         ]),
     ]),
-    # loads, cascodes, output sources with their replicas, drivers and the sense pairs
+    # loads, cascodes, output sources with their replicas, drivers and the sense pairs; the output
+    # devices fill their rows alone, so each has one finger at every diffusion edge of the pair of rows
     ("right", [
         Group("pmos", "vdd", True, [
             [matched("xloadp", "xloadn", 2, 0), fingers("xcmdiode"), fingers("xsidediode")],
             [matched("xloadp", "xloadn", 2, 1), fingers("xrsrc")],
-            [fingers("xpcasp"), mirrored(fingers("xpcasn"))],
-            [matched("xsrcp", "xsrcn", 2, 0), fingers("xrefd")],
+            alternated("xpcasp", "xpcasn", "ABBAABBAABBAAB"),
+            [matched("xsrcp", "xsrcn", 2, 0)],
             [matched("xsrcp", "xsrcn", 2, 1)],
+            [fingers("xrefd")],
+            [fingers("xcompbp"), mirrored(fingers("xcompbn"))],
         ]),
         Group("nmos", "vss", False, [
-            [matched("xdrvp", "xdrvn", 1, 0),
-             fingers("xrefp"), fingers("xrefn", start="d"), fingers("xrdrv")],
+            [matched("xdrvp", "xdrvn", 2, 0)],
+            [matched("xdrvp", "xdrvn", 2, 1)],
+            [fingers("xrefp"), fingers("xrefn", start="d"), fingers("xrdrv")],
             [fingers("xsensep", start="d"), fingers("xsenserp"), fingers("xsensern", start="d"), fingers("xsensen")],
             [fingers("xsenstp"), fingers("xsenstn")],
+            [fingers("xcompp"), mirrored(fingers("xcompn"))],
         ]),
     ]),
-    # CMFB switches and capacitors, then the Miller capacitors with their resistors
+    # CMFB switches with the overload hold and the CMFB capacitors between dummies
     ("left", [
         Group("cmfb_pmos", "vdd", True, [[
             fingers("xs2a_p"), fingers("xs1a_p", start="d"), fingers("xs1b_p"), fingers("xs2b_p", start="d"),
-            fingers("xs2c_p"), fingers("xs1c_p", start="d"), fingers("xs1d_p"), fingers("xs2d_p", start="d")]]),
+            fingers("xs2c_p"), fingers("xs1c_p", start="d"), fingers("xs1d_p"), fingers("xs2d_p", start="d"),
+            fingers("xtrk_p"), fingers("xinvp", start="d")], [fingers("xdetp")]]),
         Group("cmfb_nmos", "vss", False, [[
             fingers("xs2a_n"), fingers("xs1a_n", start="d"), fingers("xs1b_n"), fingers("xs2b_n", start="d"),
-            fingers("xs2c_n"), fingers("xs1c_n", start="d"), fingers("xs1d_n"), fingers("xs2d_n", start="d")]]),
-        Mim("xcsp"), Mim("xcsn"), Mim("xcrp"), Mim("xcrn"),
-        Resistor("xzp"), Mim("xccp"), Resistor("xzn"), Mim("xccn"),
+            fingers("xs2c_n"), fingers("xs1c_n", start="d"), fingers("xs1d_n"), fingers("xs2d_n", start="d"),
+            fingers("xtrk_n"), fingers("xinvn", start="d")], [fingers("xdetn")]]),
+        DummyMim("cmfb_dummy_top", 10.0), Mim("xcsp"), Mim("xcsn"), Mim("xcrp"), Mim("xcrn"),
+        DummyMim("cmfb_dummy_bottom", 10.0),
+    ]),
+    # Miller capacitors, each below its nulling resistor, between dummies
+    ("left", [
+        DummyMim("miller_dummy_top"), Resistor("xzp"), Mim("xccp"), Resistor("xzn"), Mim("xccn"),
+        Resistor("xzsp"), Mim("xcc8p"), Resistor("xzsn"), Mim("xcc8n"), DummyMim("miller_dummy_bottom"),
     ]),
 ]
+
+
+# Supply and output trunks are wide enough for a row of via2 cuts at each lane and a square
+# of via3 cuts at each met4 track, so every join keeps a spare cut under the kit's limit.
 def width_of(net):
-    return 1.0 if net in SUPPLIES else 0.4
+    return 1.6 if net in SUPPLIES else 1.2 if net in OUTPUTS else 0.4
 
 
-def vias(cv, cut, x, y, width):
-    for offset in ((-0.25, 0.25) if width > 0.9 else (0.0,)):
-        cut(cv, x + offset, y)
+def vias(cv, cut, x, y, width, height=0.4):
+    for xc in spread(x - width / 2 + 0.065, x + width / 2 - 0.065, 0.2, 0.4):
+        for yc in spread(y - height / 2 + 0.065, y + height / 2 - 0.065, 0.2, 0.4):
+            cut(cv, xc, yc)
 
 
 def build():
@@ -612,9 +711,9 @@ def build():
         joined = 0
         for column, centres in enumerate(trunk_x):
             if net in centres and low <= centres[net] <= high:
-                vias(top, via3, centres[net], track_y, width_of(net))
+                vias(top, via3, centres[net], track_y, width_of(net), 2 * half)
                 span = spans[(column, net)]
-                span[0], span[1] = min(span[0], track_y), max(span[1], track_y)
+                span[0], span[1] = min(span[0], track_y - half), max(span[1], track_y + half)
                 joined += 1
         assert joined, f"met4 track of {net} joins no trunk"
         track_y += half + TRACK_GAP

@@ -37,28 +37,29 @@ xdrvn outn firstp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.
 xsrcp outp ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=69.6 as=69.6 pd=480.58 ps=480.58
 xsrcn outn ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
-* Miller compensation, 1.4 pF a side in two parts. At gain eight (comp8 high) the 0.6 pF
+* Miller compensation, 1.37 pF a side in two parts. At gain eight (comp8 high) the 0.55 pF
 * part is switched out, because beta in evaluation falls to 0.10 and the whole capacitor
 * would put the crossover near 24 MHz at ss_hot. Each part has its own poly nulling
-* resistor (610 Ohm on 0.8 pF, 770 Ohm plus the switch on 0.6 pF, tt), both above 1/gm2,
-* so the zero stays in the left half plane at every gain.
-xzp firstn zp sky130_fd_pr__res_generic_po w=1 l=12
-xzn firstp zn sky130_fd_pr__res_generic_po w=1 l=12
+* resistor (715 Ohm on 0.81 pF, 1120 Ohm plus the switch on 0.55 pF, tt), both above
+* 1/gm2. The values are set on the extracted core, where gain two at ss_cold and the
+* crossover of gain four at ss_hot pull against each other.
+xzp firstn zp sky130_fd_pr__res_generic_po w=1 l=14
+xzn firstp zn sky130_fd_pr__res_generic_po w=1 l=14
 xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Switched part. The switch sits at the first-stage end, which rests at 0.74 to 0.79 V
 * and moves only by the output over the second stage's gain, so the output swing never
 * reaches it. Measured there: 85 Ohm at tt, 240 Ohm at ss_hot, 400 Ohm at ss_cold and
-* 40 Ohm at ff_cold, well under the 770 Ohm beside it. The PMOS only helps at ss_cold.
+* 40 Ohm at ff_cold, well under the 1120 Ohm beside it. The PMOS only helps at ss_cold.
 xcompp firstn comp8b zsp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcompn firstp comp8b zsn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcompbp firstn comp8 zsp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcompbn firstp comp8 zsn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xzsp zsp zp8 sky130_fd_pr__res_generic_po w=1 l=15
-xzsn zsn zn8 sky130_fd_pr__res_generic_po w=1 l=15
-xcc8p zp8 outp sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4
-xcc8n zn8 outn sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4
+xzsp zsp zp8 sky130_fd_pr__res_generic_po w=1 l=22
+xzsn zsn zn8 sky130_fd_pr__res_generic_po w=1 l=22
+xcc8p zp8 outp sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
+xcc8n zn8 outn sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 
 * CMFB reference: one driver finger on each first-stage output into three source
 * fingers. The CMFB then holds the sources where they carry what the drivers draw at
