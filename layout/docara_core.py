@@ -210,13 +210,20 @@ def matched(first, second, rows_of, row):
 
 
 def alternated(first, second, order):
-    """Two devices on their own sources, one finger a letter (A first, B second); a run of one
-    device shares its diffusion."""
-    segments, flipped = [], {first: False, second: False}
+    """Two devices on their own sources, one finger a letter (A first, B second). A run of one
+    device shares its diffusion, and neighbouring runs face each other on their drains, so the two
+    sides couple alike."""
+    runs = [[order[0], 0]]
     for letter in order:
-        name = first if letter == "A" else second
-        segments.append(fingers(name, 1, "d" if flipped[name] else "s"))
-        flipped[name] = not flipped[name]
+        if letter != runs[-1][0]:
+            runs.append([letter, 0])
+        runs[-1][1] += 1
+    segments = []
+    for index, (letter, count) in enumerate(runs):
+        start = "s" if index == 0 and count % 2 else "d"
+        for _ in range(count):
+            segments.append(fingers(first if letter == "A" else second, 1, start))
+            start = "s" if start == "d" else "d"
     return segments
 
 
