@@ -167,6 +167,59 @@ from 217 to 190 uV at tt, but the first stage's common-mode loop then sat
 41 mV off at ss_hot and the crossover fell to 39 MHz. It was not kept; the
 noise row is a stretch row and stays missed.
 
+Compensation select, overload and the core's layout
+---------------------------------------------------
+
+These figures are from copies of the loop, overload and startup benches whose
+stage and network carry the compensation select at the level of each gain,
+with the network's C1 units for gains two and eight hung on node A. They ran
+through ``signoff sim`` on the schematic core unless they say extracted.
+
+**A thin switch at the first-stage node.** The first compensation switch (an
+lvt NMOS of 10/0.15 with an lvt PMOS of 10/0.35, gate at vdd) measured 334 Ohm
+at 0.7 V but 1.86 kOhm at 0.85 V at ss_cold, where the first-stage outputs
+rest near 0.79 V and its source sits well above its body. The NMOS went to
+20/0.15, which reads 400 Ohm at the ss_cold rest level and 85 Ohm at tt.
+
+**Gain eight's sampling margin follows S1.** At gain eight and ss_cold the
+sampling loop read 26 to 40 deg whatever the Miller parts were. Above about
+40 MHz S1's 2.1 kOhm lifts the eight C1 units off the source, so the
+sampling-phase feedback factor climbs and the loop crosses near 400 MHz. With
+S1 four times wider the same loop reads 54 to 65 deg, so the repair belongs
+to S1 and not to the core.
+
+**The drawn core lost the crossover.** The first drawing of the new core
+read 37.9 MHz at ss_hot and gain four on its extraction, against 42.7 MHz on
+the schematic and the 40 MHz budget, and gain two fell to 59.9 deg at
+ss_cold. A met1 line over every input finger, which tied the pair's lower
+gate straps to the upper ones, had added 43 fF to each input. One line a run
+of fingers brought that down to 16 fF, and the Miller parts were then set on
+the extraction (0.81 pF with 715 Ohm, 0.55 pF with 1120 Ohm), which gives
+40.6 MHz at ss_hot and at least 60.5 deg at every gain and corner.
+
+**Overlapping via arrays shorted the outputs.** The via3 squares that join
+the supply trunks to their met4 tracks were drawn at the supply's width on
+the 0.4 um vss shield tracks as well, where they reached the neighbouring
+tracks, and LVS saw outp and outn shorted to vss. Each square now takes the
+height of its own track.
+
+**Overload recovery.** With one input held at a rail for five cycles, cmref
+followed the saturated first stage down to 0.44 V (from 1.08 V at tt), and
+the refresh dragged the CMFB node 0.2 V low, which left the output common mode
+at 290 to 480 mV above 0.9 V on the second sample after the release. The CMFB
+now compares a sixth of the reference current with a sink on vbn and cuts the
+refresh side from cmref while that current exceeds 1.7 times its normal value,
+so the control node stays within 30 mV of its working point and no DC path
+touches it. The differential result is still lost for two samples (110 to
+184 % on the second, schematic and extracted), because in sampling the
+network asks the output for 1.25 times the last result: after a result
+clipped at a rail the next sampling phase clips as well, and node A keeps a
+charge error for one more cycle. The third sample is within 0.11 % at tt and
+ss_cold but 1.0 % off at ss_hot and 18.6 % at ff_cold (extracted), where
+the wider swing at 1.98 V leaves a larger error. No repair in the core can
+widen the swing, so the overload rows stay open until the network resets
+node A and C3 after an overload.
+
 Reference
 ---------
 
