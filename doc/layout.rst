@@ -213,8 +213,8 @@ units for each gain hung on node A and the compensation select at its level,
 gives the figures below. The sampling-phase figures depend on S1, whose
 resistance lifts C1 off its source above about 40 MHz at ss_cold, and are
 given for the present S1 (10/10). With S1 four times wider the gain-eight
-sampling margin at ss_cold is 54.5 deg, and no sampling margin is below
-54.2 deg (gain two, ff_cold).
+sampling margin at ss_cold is 54.3 deg, and no sampling margin is below
+54.0 deg (gain two, ff_cold).
 
 ===== ======== ================ ============ ================ ==========
 Gain  Corner   Crossover (MHz)  Margin (deg) Sampling margin  CMFB

@@ -6,26 +6,27 @@
 .subckt docara_ota vdd vss inp inn outp outn ctrl cmref cmsense cmload vbp vbpc vbnc vbn
 + comp8 comp8b
 
-* tail, 700 uA on vbp
+* tail, 714 uA at tt on vbp
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=420 l=1 nf=28 ad=121.8 as=121.8 pd=840.58 ps=840.58
 
-* input pair, 350 uA a side; 3 mS at ss_hot for a 40 MHz crossover on 2 pF
+* input pair, 357 uA a side at tt; it sets the 40.6 MHz crossover at ss_hot on
+* 1.37 pF (extracted core, gain four)
 xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=58 as=58 pd=400.58 ps=400.58
 xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=58 as=58 pd=400.58 ps=400.58
 
-* sinks, 500 uA a side on vbn
+* sinks, 495 uA a side at tt on vbn
 xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=320 l=1 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58
 xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=320 l=1 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58
 
-* NMOS cascodes, 150 uA; short so the fold pole stays far above the crossover
+* NMOS cascodes, 138 uA at tt; short so the fold pole stays far above the crossover
 xncasp firstp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xncasn firstn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* PMOS cascodes, 150 uA
+* PMOS cascodes, 138 uA at tt
 xpcasp firstp vbpc loadp vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=7 ad=20.3 as=20.3 pd=140.58 ps=140.58
 xpcasn firstn vbpc loadn vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=7 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
-* PMOS loads, 150 uA, on the first stage's own common-mode loop (5 : 1 to its diode)
+* PMOS loads, 138 uA at tt, on the first stage's own common-mode loop (5 : 1 to its diode)
 xloadp loadp cmload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=29 as=29 pd=200.58 ps=200.58
 xloadn loadn cmload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=29 as=29 pd=200.58 ps=200.58
 
@@ -50,8 +51,8 @@ xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Switched part. The switch sits at the first-stage end, which rests at 0.74 to 0.79 V
 * and moves only by the output over the second stage's gain, so the output swing never
-* reaches it. Measured there: 85 Ohm at tt, 240 Ohm at ss_hot, 400 Ohm at ss_cold and
-* 40 Ohm at ff_cold, well under the 1120 Ohm beside it. The PMOS only helps at ss_cold.
+* reaches it. Measured there: 84 Ohm at tt, 220 Ohm at ss_hot, 390 Ohm at ss_cold and
+* 42 Ohm at ff_cold, well under the 1120 Ohm beside it. The PMOS only helps at ss_cold.
 xcompp firstn comp8b zsp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcompn firstp comp8b zsn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcompbp firstn comp8 zsp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
