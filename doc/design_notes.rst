@@ -203,6 +203,15 @@ the 0.4 um vss shield tracks as well, where they reached the neighbouring
 tracks, and LVS saw outp and outn shorted to vss. Each square now takes the
 height of its own track.
 
+**The reference started on its second solution at ss_cold.** With the new
+extracted core the accuracy bench at ss_cold read an output common mode of
+-341 mV. Its first operating point is right (vcm at 0.897 V), but the
+transient's own operating point, solved with the bench's .ic, put vcm at
+0.46 V, and the CMFB followed it until the reference recovered about 2 us
+later. The same deck with vcm added to its .ic reads -5.5 mV (-5.7 mV on the
+previous core). The core does not touch the reference, so the repair belongs
+to the benches' .ic lines.
+
 **Overload recovery.** With one input held at a rail for five cycles, cmref
 followed the saturated first stage down to 0.44 V (from 1.08 V at tt), and
 the refresh dragged the CMFB node 0.2 V low, which left the output common mode
@@ -210,7 +219,10 @@ at 290 to 480 mV above 0.9 V on the second sample after the release. The CMFB
 now compares a sixth of the reference current with a sink on vbn and cuts the
 refresh side from cmref while that current exceeds 1.7 times its normal value,
 so the control node stays within 30 mV of its working point and no DC path
-touches it. The differential result is still lost for two samples (110 to
+touches it. The detector keys on the first stage, whose own loop settles
+without the CMFB, so a hold cannot keep the output sources off. On the
+startup bench it fires only while the supply ramps (last at 0.79 us into the
+1 us ramp, below 1.3 V, extracted, ss_cold) and never after it. The differential result is still lost for two samples (110 to
 184 % on the second, schematic and extracted), because in sampling the
 network asks the output for 1.25 times the last result: after a result
 clipped at a rail the next sampling phase clips as well, and node A keeps a
