@@ -23,7 +23,7 @@ vsrcn srcn 0 pwl(0 0.9 560n 0.9 561n {0.9+full/2} 960n {0.9+full/2} 961n {0.9-fu
 vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 
 .param cmfb_settled=0.7
-.ic v(xdut.ap)=0.5 v(xdut.an)=0.5 v(xdut.cmfb)={cmfb_settled} v(outp)=0.9 v(outn)=0.9
+.ic v(xdut.vcm)=0.9 v(xdut.ap)=0.5 v(xdut.an)=0.5 v(xdut.cmfb)={cmfb_settled} v(outp)=0.9 v(outn)=0.9
 + v(xdut.xnetwork.c3p)=0.5 v(xdut.xnetwork.c3n)=0.5 v(xdut.xnetwork.c2p)=0.9 v(xdut.xnetwork.c2n)=0.9
 
 .control

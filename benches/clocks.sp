@@ -10,7 +10,7 @@ vsrcp srcp 0 0.9
 vsrcn srcn 0 0.9
 vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 
-.ic v(xdut.ap)=0.5 v(xdut.an)=0.5 v(outp)=0.9 v(outn)=0.9
+.ic v(xdut.vcm)=0.9 v(xdut.ap)=0.5 v(xdut.an)=0.5 v(outp)=0.9 v(outn)=0.9
 + v(xdut.xnetwork.c3p)=0.5 v(xdut.xnetwork.c3n)=0.5 v(xdut.xnetwork.c2p)=0.9 v(xdut.xnetwork.c2n)=0.9
 
 .control

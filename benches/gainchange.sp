@@ -21,7 +21,7 @@ vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 
 * The stage runs for 10 us at gain four before the first change, so the CMFB node starts
 * from a fixed guess rather than from an operating point of the whole stage and logic.
-.ic v(xdut.ap)=0.5 v(xdut.an)=0.5 v(xdut.cmfb)=0.7 v(outp)=1.02 v(outn)=0.78
+.ic v(xdut.vcm)=0.9 v(xdut.ap)=0.5 v(xdut.an)=0.5 v(xdut.cmfb)=0.7 v(outp)=1.02 v(outn)=0.78
 + v(xdut.xnetwork.c3p)=0.5 v(xdut.xnetwork.c3n)=0.5 v(xdut.xnetwork.c2p)=0.9 v(xdut.xnetwork.c2n)=0.9
 
 .control

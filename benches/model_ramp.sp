@@ -14,7 +14,7 @@ vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 
 * settled charges for the first level (-0.5 V differential out)
 .param cmfb_settled=0.7
-.ic v(xdut.ap)=0.5 v(xdut.an)=0.5 v(xdut.cmfb)={cmfb_settled} v(outp)=0.65 v(outn)=1.15
+.ic v(xdut.vcm)=0.9 v(xdut.ap)=0.5 v(xdut.an)=0.5 v(xdut.cmfb)={cmfb_settled} v(outp)=0.65 v(outn)=1.15
 + v(xdut.xnetwork.c3p)=0.5 v(xdut.xnetwork.c3n)=0.5 v(xdut.xnetwork.c2p)=0.9 v(xdut.xnetwork.c2n)=0.9
 
 .control
