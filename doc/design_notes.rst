@@ -43,7 +43,9 @@ settling from 0.076 % to 0.119 %, since settling there is bandwidth-limited and
 the wider drain loads the output. The tail went from 800 uA to 1 mA, with the
 sinks scaled to keep the CMFB node near vbn, and ss_hot settling is 0.037 %. A
 1.2 mA tail left only 47 degrees of sampling-phase margin at ss_cold, so it was
-not kept. Power at tt rose from 3.60 to 4.05 mW (transfer bench).
+not kept. Power at tt rose from 3.60 to 4.05 mW (transfer bench). This was the
+single-stage OTA. The two-stage OTA below runs its tail at 714 uA at tt
+(357 uA a side), as its netlist comments give.
 
 **Attempts on the gain at the ends of the swing.** Lowering the sinks from
 0.33 V to 0.23 V with a doubled NMOS cascode raised the ota bench's end-of-swing
@@ -559,17 +561,45 @@ It decodes gain1 and gain0, which every deck drives from its gain parameter,
 with the kit's inv_1 and nor2_1 cells and ties ready high with a conb_1. It
 applies a code at once, without the synchroniser of the real logic.
 
+The stage carries the select logic as its synthesised gate netlist
+(spice/docara_ctrl.spice, 68 cells and 905 transistors) wherever the logic
+acts, and the stand-in wherever a bench needs only the setting's levels.
+
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Control netlist
-   * - transfer, startup
-     - spice/docara_ctrl_tie.spice now, spice/docara_ctrl.spice once the logic lands (one include line)
-   * - step, accuracy, clocks, psrr, sine, model ramp
+     - Why
+   * - startup
+     - spice/docara_ctrl.spice
+     - reset through the supply ramp, released on a falling clk edge
+   * - transfer
+     - spice/docara_ctrl.spice
+     - the power row, and the setting taken after reset at gains two and eight
+   * - gainchange, overload
+     - spice/docara_ctrl.spice
+     - a change of setting, and the overload row
+   * - startup_standin, transfer_standin
      - spice/docara_ctrl_tie.spice
-   * - loop, noise (held.inc)
+     - the same decks for the start-up mismatch samples and the gain rows at
+       gains two and eight at every corner
+   * - step, accuracy, clocks, psrr, sine, model ramp, loop, noise
      - spice/docara_ctrl_tie.spice
+     - the setting's levels only
+
+**The gate netlist costs about eight times the stage's CPU.** At tt on the
+stage's schematic, transfer took 207 s of CPU with the gate netlist against
+21 s with the stand-in, and startup 610 s. In a 700 ns slice of transfer the
+iteration counts were nearly equal (7334 against 7028) but the matrix load took
+31.7 s against 5.1 s, 4.3 ms an iteration against 0.72 ms, and the subcircuit
+and parameter expansion took 23 to 26 s a load against about 3 s. Device bypass
+(``.option bypass=1``) took a tenth off and was left out. The mismatch samples
+of the start-up row and the gain rows at gains two and eight therefore run
+twins of the two decks with the stand-in, which share their stimulus and
+measures through benches/startup.inc and benches/transfer.inc. The startup
+bench runs at a 1 ns maximum step (488 s, the same 4.1 us at tt) where it ran
+at 0.4 ns.
 
 **The transfer bench took about 112 s of CPU.** It held each of its 16 levels
 four cycles and ran at a 0.2 ns maximum step, and on the extracted core at tt
@@ -579,9 +609,10 @@ finite-gain term of the hold capacitor cancels (the first-sample row covers the
 first one), and the second sample gives the same gain as the fourth. The bench
 now holds each level two cycles and reads the second, keeps its 16 levels,
 runs at a 1 ns maximum step, and saves only the outputs and the supply. The
-first level is held until 700 ns, so that the real logic has applied its code
-(about three falling edges after rst_n is released at 100 ns) well before the
-first read.
+first level is held until 1060 ns. The real logic takes the pins' code at the
+sixth falling edge after rst_n is released at 100 ns, so a bench at gain eight
+that read its first level at 700 ns read it at gain four (gain_err_pct
+-8.27 %), and the staircase moved 400 ns later.
 
 The figure holds. On the schematic at tt the old protocol (four cycles, 0.2 ns)
 on the new network reads 0.00078 % and 4.3118 mW, and the new deck 0.00005 %

@@ -87,7 +87,8 @@ First review
      - Settling with the real load needs more gm than first planned.
      - serious
      - 300 uA a side was planned; the lvt pair reaches only 10 to 12 gm/Id, so
-       the tail is now 1 mA (500 uA a side).
+       the tail is now 1 mA (500 uA a side). The two-stage OTA of L1 later
+       took the tail to 714 uA at tt (357 uA a side).
      - step: 0.0053 % at tt, 0.037 % at ss_hot (unity-gain frequency
        30.2 MHz there), against 0.1 %.
      - closed
@@ -264,8 +265,9 @@ began.
    * - V1
      - The output stage's second pole left the sampling loop near 45 deg.
      - serious
-     - 400 uA a side in 80/0.5 drivers; 1.4 pF Miller capacitors with
-       400 Ohm nulling resistors.
+     - 400 uA a side in 80/0.5 drivers (445 uA at tt); 1.4 pF Miller
+       capacitors with 400 Ohm nulling resistors, later split for the gain
+       settings (G6).
      - final run: pm_sampling_deg 66.3 deg at worst (ss_cold), ugf_dm_mhz
        40.2 at ss_hot; pm_differential 70.0 deg at worst.
      - closed
