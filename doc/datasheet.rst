@@ -1,14 +1,12 @@
-Docara datasheet
-================
-
-Docara is a fully differential switched-capacitor gain stage of four in SKY130
-(sky130A) for the front end of an instrumentation readout chip. It samples a
-0.25 Vpp differential input every 100 ns and drives a 10-bit, 10 MS/s converter
-with a 1 Vpp differential output at a 0.9 V common mode, settled to 0.1 %
-within 40 ns of evaluation. The stage uses the three-capacitor topology with a
-hold capacitor C3 and correlated double sampling, so the OTA's offset is
-stored in sampling and cancelled in evaluation. There is no offset or gain
-trim, and every figure below is untrimmed.
+Docara is a fully differential switched-capacitor gain stage in SKY130
+(sky130A) for the front end of an instrumentation readout chip, with gains of
+two, four and eight chosen by two pins. It samples its differential input
+every 100 ns and drives a 10-bit, 10 MS/s converter with a 1 Vpp differential
+output at a 0.9 V common mode, settled to 0.1 % within 40 ns of evaluation.
+The stage uses the three-capacitor topology with a hold capacitor C3 and
+correlated double sampling, so the OTA's offset is stored in sampling and
+cancelled in evaluation. There is no offset or gain trim, and every figure
+below is untrimmed.
 
 Every block is hand-written SPICE on the kit's devices. The core
 (docara_core: the two-stage OTA with its switched-capacitor CMFB) is drawn by
@@ -36,8 +34,8 @@ Pins
      - ground
    * - inp, inn
      - input
-     - differential input, 0.25 Vpp full scale, 0.9 V common mode, from a
-       100 Ohm source
+     - differential input, 1 Vpp over the gain at full scale (0.25 Vpp at
+       gain four), 0.9 V common mode, from a 100 Ohm source
    * - outp, outn
      - output
      - differential output, 1 Vpp full scale, 0.9 V common mode, 1 pF
@@ -48,6 +46,15 @@ Pins
    * - ibias
      - input
      - 20 uA reference current into the pin
+   * - rst_n
+     - input
+     - reset, active low; asserted at once, released on a falling clk edge
+   * - gain1, gain0
+     - input
+     - gain setting, static, taken at a falling clk edge (table below)
+   * - ready
+     - output
+     - high while the converter's samples are valid
 
 Operating conditions are -40 to 85 C and the supply range above.
 
@@ -91,6 +98,69 @@ After power-up the stage needs 100 clk cycles (10 us at 10 MHz) before its
 output can be used. The start-up rows measure 4.8 us at worst from the start
 of a 1 us supply ramp (ss_hot) and 4.2 us at worst over 10 mismatch samples
 at tt. The model's ready output rises after 100 rising clk edges.
+
+Gain settings
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - gain1 gain0
+     - Gain
+     - C1 a side
+     - Full-scale input
+   * - 0 0
+     - 4 (after reset)
+     - 4 units (1 pF)
+     - 0.25 Vpp
+   * - 0 1
+     - 2
+     - 2 units (0.5 pF)
+     - 0.5 Vpp
+   * - 1 0
+     - 8
+     - 8 units (2 pF)
+     - 0.125 Vpp
+   * - 1 1
+     - 4 (reserved code)
+     - 4 units (1 pF)
+     - 0.25 Vpp
+
+C2 is one 250 fF unit and C3 four units at every gain, so the output swings
+the same at every setting. The C1 units that a setting leaves out are held
+at va through static switches. At gain eight the select logic also switches
+out part of each Miller capacitor (comp8), which keeps the loop's crossover
+near its gain-four value at the lower feedback factor.
+
+The select logic (rtl/docara_ctrl.sv, simulated in the stage as the kit's
+standard cells) takes gain1 and gain0 through a two-flop synchroniser on the
+falling clk edge and accepts a code once it has read the same on two
+successive falling edges, so a code that changes one bit at a time is never
+applied half-way. The pins may change at any time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - ready
+   * - rst_n low
+     - low at once; the setting goes to gain four
+   * - rst_n released
+     - rises at the 101st or 102nd falling clk edge after the release
+   * - a new code, read the same on two falling edges
+     - falls at that edge; the static switches and comp8 change at the next
+       falling edge, which starts a sampling phase
+   * - four falling edges after the change
+     - rises; the sample that the converter takes at the next falling edge
+       is the first valid one
+
+A code that reaches the pins between two edges is applied at the fifth falling
+edge after it. In the gain-change bench the pins moved at 10.551 us, ready
+fell at 10.9 us, the setting changed at 11.0 us and ready rose at 11.4 us, so
+ready was low for 500 ns. The falling edge that
+changes the setting can disturb the sample that the converter takes at that
+edge, because phi2 stays high for up to 1.5 ns after it, so ready is already
+low there.
 
 Performance
 -----------
