@@ -9,8 +9,8 @@
 * tail, 714 uA at tt on vbp
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=420 l=1 nf=28 ad=121.8 as=121.8 pd=840.58 ps=840.58
 
-* input pair, 357 uA a side at tt; it sets the 40.6 MHz crossover at ss_hot on
-* 1.37 pF (extracted core, gain four)
+* input pair, 357 uA a side at tt; it sets the 41.5 MHz crossover at ss_hot on
+* 1.33 pF (extracted core, gain four)
 xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=58 as=58 pd=400.58 ps=400.58
 xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=58 as=58 pd=400.58 ps=400.58
 
@@ -38,14 +38,15 @@ xdrvn outn firstp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.
 xsrcp outp ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=69.6 as=69.6 pd=480.58 ps=480.58
 xsrcn outn ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
-* Miller compensation, 1.37 pF a side in two parts. At gain eight (comp8 high) the 0.55 pF
+* Miller compensation, 1.33 pF a side in two parts. At gain eight (comp8 high) the 0.52 pF
 * part is switched out, because beta in evaluation falls to 0.10 and the whole capacitor
 * would put the crossover near 24 MHz at ss_hot. Each part has its own poly nulling
-* resistor (715 Ohm on 0.81 pF, 1120 Ohm plus the switch on 0.55 pF, tt), both above
-* 1/gm2. The values are set on the extracted core, where gain two at ss_cold and the
-* crossover of gain four at ss_hot pull against each other.
-xzp firstn zp sky130_fd_pr__res_generic_po w=1 l=14
-xzn firstp zn sky130_fd_pr__res_generic_po w=1 l=14
+* resistor (970 Ohm on 0.81 pF, 1330 Ohm plus the switch on 0.52 pF, tt), well above 1/gm2.
+* The zero is placed low on purpose: S4 costs the gain-two loop 14 deg at ss_cold, and the
+* zero wins back 3.3 deg of it. A lower zero lifts the gain-two sampling crossover at
+* ss_cold further into the pole of S5, so the sizes stop here (extracted core).
+xzp firstn zp sky130_fd_pr__res_generic_po w=1 l=19
+xzn firstp zn sky130_fd_pr__res_generic_po w=1 l=19
 xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
@@ -57,10 +58,10 @@ xcompp firstn comp8b zsp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8
 xcompn firstp comp8b zsn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcompbp firstn comp8 zsp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcompbn firstp comp8 zsn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xzsp zsp zp8 sky130_fd_pr__res_generic_po w=1 l=22
-xzsn zsn zn8 sky130_fd_pr__res_generic_po w=1 l=22
-xcc8p zp8 outp sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
-xcc8n zn8 outn sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
+xzsp zsp zp8 sky130_fd_pr__res_generic_po w=1 l=26
+xzsn zsn zn8 sky130_fd_pr__res_generic_po w=1 l=26
+xcc8p zp8 outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcc8n zn8 outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * CMFB reference: one driver finger on each first-stage output into three source
 * fingers. The CMFB then holds the sources where they carry what the drivers draw at
