@@ -232,6 +232,55 @@ the wider swing at 1.98 V leaves a larger error. No repair in the core can
 widen the swing, so the overload rows stay open until the network resets
 node A and C3 after an overload.
 
+Compensation on the extracted core
+----------------------------------
+
+These figures are from the extracted core. The bench figures come from
+``signoff sim signoff/docara.toml loop --corner CORNER --samples 0 --at
+gain=GAIN`` after ``make gds``. The scratch figures come from copies of the
+run.sp that such a run writes, with only the named change made and only the
+loop in question run.
+
+**The held loop bench leaves S1 without its bootstrap charge.** At gain
+eight and ss_cold the sampling loop read 13.7 deg and crossed at 367 MHz,
+where its feedback factor of 0.28 and the evaluation crossover predict about
+160 MHz. Its gain was 2.3 times too high from 300 kHz up, so the feedback
+factor was wrong rather than a pole misplaced. The bench holds the phases
+with DC sources, and a DC operating point cannot know the charge that S1's
+bootstrap capacitor takes in hold. The solver leaves it where the leakages
+balance, with S1's gate 0.49 V above the 0.9 V input at ss_cold instead of
+1.48 V, so S1 is nearly off and the eight C1 units float on node A. With S1
+replaced by a 26 Ohm resistor the same deck reads 59.0 deg at 174 MHz, and
+with each bootstrap capacitor held at 0.914 vdd through 100 MOhm it reads
+59.0 deg as well. The circuit needs no change. The loop bench should hold
+the capacitor's tracked charge in its sampling run, for example with these
+lines in the held phases::
+
+    rkeepp xnetwork.xs1p.top keepp 100meg
+    vkeepp keepp xnetwork.xs1p.bottom {0.914*vdd}
+    rkeepn xnetwork.xs1n.top keepn 100meg
+    vkeepn keepn xnetwork.xs1n.bottom {0.914*vdd}
+
+Until then the printed sampling margin reads low wherever the leakages leave
+S1 weak (gain eight at ss_cold and ss_hot, gain four at ss_cold). The layout
+notes give both figures at every gain and corner.
+
+**S4 sets the gain-two margin at ss_cold.** Gain two read 59.5 deg at
+ss_cold against the 60 deg row. S4 closes C2 around the OTA with 2.1 kOhm at
+ss_cold, which puts a pole near 400 MHz in the feedback path, and the loop
+crosses at 84 MHz there. With S4 replaced by 100 Ohm the same deck reads
+73.6 deg, so S4 alone costs 14 deg (11 deg at gain four). We recovered part
+of it in the core by moving the nulling zero down. The resistors went from
+715 Ohm to 970 Ohm on the fixed 0.81 pF and from 1120 Ohm to 1330 Ohm on the
+switched part, which went from 0.55 pF to 0.52 pF to keep the crossover.
+Gain two now reads 62.8 deg at ss_cold, and the crossover at ss_hot is
+41.5 MHz at gain four and 41.0 MHz at gain eight. A lower zero lifts the
+sampling crossover too, and at gain two and ss_cold that loop (with S1
+charged as above) fell from 51.8 deg to 47.3 deg. S5 costs it about 8 deg
+there (59.6 deg with S5 as 30 Ohm), so the 55 deg sampling budget at gain two
+and ss_cold needs a wider S5. A wider S4 would give the evaluation margin
+back with room to spare.
+
 Reference
 ---------
 

@@ -4,7 +4,7 @@ Layout of docara_core
 docara_core, the OTA with its switched-capacitor CMFB, is drawn by one
 klayout.db script, ``layout/docara_core.py``. ``make gds`` writes
 ``build/gds/docara_core.gds`` (never committed) and ``make layout-png`` redraws
-the picture below. The cell is 185.3 um wide and 214.4 um tall (39,710 um²).
+the picture below. The cell is 189.3 um wide and 214.4 um tall (40,568 um²).
 
 .. image:: docara_core_layout.png
 
@@ -130,10 +130,10 @@ vdd to outp / outn               25.80 / 26.07
 cmref to outp / outn             1.15 / 1.00
 cmfb to outp / outn              10.26 / 10.53
 vss to foldp / foldn             38.02 / 38.38
-vss to zp / zn                   9.22 / 9.27
-vss to zsp / zsn                 31.96 / 32.09
+vss to zp / zn                   9.65 / 9.68
+vss to zsp / zsn                 32.01 / 32.14
 firstp to firstn                 67.76
-Wiring in all                    2,738
+Wiring in all                    2,736
 ================================ ================
 
 Current per cut
@@ -195,7 +195,7 @@ Verification
 Magic's full rules), LVS, extraction with capacitance only, and the locked
 differential phase margin on the extracted core at the four corners. The
 bias, reference and network blocks of the loop bench are its testbench there
-and are simulated from their schematics. The whole run takes about 25 s::
+and are simulated from their schematics. The whole run takes about 45 s::
 
     make gds
     signoff run signoff/docara_core.toml
@@ -210,26 +210,40 @@ Results
 DRC finds no violation in either deck, and LVS matches 87 devices, 46 nets
 and 21 ports. The loop bench on the extracted core, with the network's C1
 units for each gain hung on node A and the compensation select at its level,
-gives the figures below. The sampling-phase figures depend on S1, whose
-resistance lifts C1 off its source above about 40 MHz at ss_cold, and are
-given for the present S1 (10/10). With S1 four times wider the gain-eight
-sampling margin at ss_cold is 54.3 deg, and no sampling margin is below
-54.0 deg (gain two, ff_cold).
+gives the figures below. They come from commit 23f62bd with::
 
-===== ======== ================ ============ ================ ==========
-Gain  Corner   Crossover (MHz)  Margin (deg) Sampling margin  CMFB
-                                             (deg)            margin
-===== ======== ================ ============ ================ ==========
-2     tt       70.7             68.4         57.0             83.4
-2     ss_hot   57.7             66.5         61.1             81.7
-2     ss_cold  84.5             60.5         54.6             77.0
-2     ff_cold  94.8             67.9         54.6             83.7
-4     tt       50.1             74.3         64.3             83.6
-4     ss_hot   40.6             72.5         71.2             81.8
-4     ss_cold  58.6             69.3         57.6             77.1
-4     ff_cold  67.6             73.9         61.5             83.9
-8     tt       50.8             73.9         65.7             78.4
-8     ss_hot   40.8             71.3         57.4             76.0
-8     ss_cold  57.9             69.3         25.0             70.8
-8     ff_cold  68.7             73.1         60.9             79.1
-===== ======== ================ ============ ================ ==========
+    make gds
+    signoff sim signoff/docara.toml loop --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2
+
+The bench holds the phases with DC sources, so its operating point cannot
+know the charge that S1's bootstrap capacitor carries in track. The solver
+settles that capacitor where the leakages balance, about 0.5 V at ss_cold
+instead of 1.48 V, and S1 is then nearly off. C1 floats on node A, and the
+sampling loop crosses far too high. This is worst at gain eight, where C1 is
+largest, and at the slow corners. The last margin column is the same loop
+with each bootstrap capacitor held at 0.914 vdd (1.48 V at ss_cold) through
+100 MOhm, on a copy of each run's deck. That is what S1 does in operation,
+and it is the figure to design to.
+
+===== ======== =========== ======== ============ ============ ========
+Gain  Corner   Crossover   Margin   Sampling     Sampling     CMFB
+               (MHz)       (deg)    margin,      margin, S1   margin
+                                    bench (deg)  on (deg)     (deg)
+===== ======== =========== ======== ============ ============ ========
+2     tt       73.3        71.2     58.9         58.4         86.1
+2     ss_hot   59.9        69.7     59.1         57.2         85.0
+2     ss_cold  88.7        62.8     46.4         47.3         81.0
+2     ff_cold  97.9        70.7     56.6         56.4         86.5
+4     tt       51.1        77.0     66.4         65.2         86.9
+4     ss_hot   41.5        76.1     69.4         65.9         85.8
+4     ss_cold  60.3        71.3     54.0         63.6         81.9
+4     ff_cold  68.7        76.5     64.3         63.8         87.4
+8     tt       50.8        77.8     66.9         63.3         81.8
+8     ss_hot   41.0        76.9     45.9         63.1         80.0
+8     ss_cold  58.6        70.5     -0.5         57.5         75.4
+8     ff_cold  68.6        77.0     63.3         61.7         82.7
+===== ======== =========== ======== ============ ============ ========
+
+The sampling margin at gain two and ss_cold misses the 55 deg budget. S5
+closes that loop through C3, and at ss_cold its resistance costs about 8 deg
+there, so the core's compensation cannot recover it alone.
