@@ -267,19 +267,24 @@ notes give both figures at every gain and corner.
 
 **S4 sets the gain-two margin at ss_cold.** Gain two read 59.5 deg at
 ss_cold against the 60 deg row. S4 closes C2 around the OTA with 2.1 kOhm at
-ss_cold, which puts a pole near 400 MHz in the feedback path, and the loop
-crosses at 84 MHz there. With S4 replaced by 100 Ohm the same deck reads
+ss_cold, which puts a pole near 320 MHz (0.5 ns with C2) in the feedback
+path, and the loop crosses at 84 MHz there. With S4 replaced by 100 Ohm the same deck reads
 73.6 deg, so S4 alone costs 14 deg (11 deg at gain four). We recovered part
 of it in the core by moving the nulling zero down. The resistors went from
 715 Ohm to 970 Ohm on the fixed 0.81 pF and from 1120 Ohm to 1330 Ohm on the
 switched part, which went from 0.55 pF to 0.52 pF to keep the crossover.
 Gain two now reads 62.8 deg at ss_cold, and the crossover at ss_hot is
-41.5 MHz at gain four and 41.0 MHz at gain eight. A lower zero lifts the
+41.5 MHz at gain four and 41.0 MHz at gain eight. The settling error at
+40 ns is 0.069 % at worst and the first sample -0.067 % (both gain eight,
+ss_hot), from ``signoff sim signoff/docara.toml step --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2`` and the same for accuracy,
+which run gains two, four and eight. A lower zero lifts the
 sampling crossover too, and at gain two and ss_cold that loop (with S1
-charged as above) fell from 51.8 deg to 47.3 deg. S5 costs it about 8 deg
-there (59.6 deg with S5 as 30 Ohm), so the 55 deg sampling budget at gain two
-and ss_cold needs a wider S5. A wider S4 would give the evaluation margin
-back with room to spare.
+charged as above) fell from 51.8 deg to 47.3 deg. S5 costs it 6.8 deg there
+(54.1 deg with S5 as 30 Ohm), and S4 still costs the evaluation loop 14.9 deg
+(77.6 deg with S4 as 100 Ohm). The 55 deg sampling budget at gain two and
+ss_cold therefore needs a wider S5, and a wider S4 would let the zero move
+back up and return the 4.5 deg that it took from this loop.
 
 Reference
 ---------

@@ -245,5 +245,5 @@ Gain  Corner   Crossover   Margin   Sampling     Sampling     CMFB
 ===== ======== =========== ======== ============ ============ ========
 
 The sampling margin at gain two and ss_cold misses the 55 deg budget. S5
-closes that loop through C3, and at ss_cold its resistance costs about 8 deg
+closes that loop through C3, and at ss_cold its resistance costs about 7 deg
 there, so the core's compensation cannot recover it alone.
