@@ -63,6 +63,16 @@ rgndn an 0 {rfeedback*0.5/(0.9-0.5)}
 bsettled settled 0 v = v(xcore.cmref) + (v(outp) + v(outn))/2 - v(vcm)
 rsettled settled cmfb {rfeedback}
 
+* S1's bootstrap capacitor keeps the charge of its hold phase while the clocks run.
+* With the phases held, the operating point leaves it where leakages balance, which
+* at ss_cold put S1's gate 0.49 V above its input instead of about 1.48 V and let
+* C1 float off the source. Hold it at the level it reaches when switched (0.914 of
+* vdd at ss_cold) through 100 MOhm.
+rkeepp xnetwork.xs1p.top keepp 100meg
+vkeepp keepp xnetwork.xs1p.bottom {0.914*vdd}
+rkeepn xnetwork.xs1n.top keepn 100meg
+vkeepn keepn xnetwork.xs1n.bottom {0.914*vdd}
+
 * These paths also make a second DC state, with node A high enough to starve the
 * input pair and both outputs at vdd. The switched stage leaves it because C3 brings
 * node A back to va each cycle, but the held one cannot, so start the solver near
