@@ -254,18 +254,10 @@ balance, with S1's gate 0.49 V above the 0.9 V input at ss_cold instead of
 1.48 V, so S1 is nearly off and the eight C1 units float on node A. With S1
 replaced by a 26 Ohm resistor the same deck reads 59.0 deg at 174 MHz, and
 with each bootstrap capacitor held at 0.914 vdd through 100 MOhm it reads
-59.0 deg as well. The circuit needs no change. The loop bench should hold
-the capacitor's tracked charge in its sampling run, for example with these
-lines in the held phases::
-
-    rkeepp xnetwork.xs1p.top keepp 100meg
-    vkeepp keepp xnetwork.xs1p.bottom {0.914*vdd}
-    rkeepn xnetwork.xs1n.top keepn 100meg
-    vkeepn keepn xnetwork.xs1n.bottom {0.914*vdd}
-
-Until then the printed sampling margin reads low wherever the leakages leave
-S1 weak (gain eight at ss_cold and ss_hot, gain four at ss_cold). The layout
-notes give both figures at every gain and corner.
+59.0 deg as well. The circuit needs no change. benches/held.inc now holds
+each bootstrap capacitor at 0.914 vdd through 100 MOhm, and the loop bench
+reads 57.5 deg at gain eight and ss_cold. The layout notes give the figures
+with and without that hold at every gain and corner.
 
 **S4 sets the gain-two margin at ss_cold.** Gain two read 59.5 deg at
 ss_cold against the 60 deg row. S4 closes C2 around the OTA with 2.1 kOhm at

@@ -220,10 +220,10 @@ know the charge that S1's bootstrap capacitor carries in track. The solver
 settles that capacitor where the leakages balance, about 0.5 V at ss_cold
 instead of 1.48 V, and S1 is then nearly off. C1 floats on node A, and the
 sampling loop crosses far too high. This is worst at gain eight, where C1 is
-largest, and at the slow corners. The last margin column is the same loop
-with each bootstrap capacitor held at 0.914 vdd (1.48 V at ss_cold) through
-100 MOhm, on a copy of each run's deck. That is what S1 does in operation,
-and it is the figure to design to.
+largest, and at the slow corners. The column "S1 on" is the same loop with
+each bootstrap capacitor held at 0.914 vdd (1.48 V at ss_cold) through
+100 MOhm, which is what S1 does in operation and what benches/held.inc now
+does. The column "bench" is the loop bench before that hold went in.
 
 ===== ======== =========== ======== ============ ============ ========
 Gain  Corner   Crossover   Margin   Sampling     Sampling     CMFB
