@@ -36,6 +36,32 @@ xd5n an an phi1eb phi1e vdd vss docara_switch wn=2 wp=0.42
 xs6p c3p va phi2e phi2eb vdd vss docara_switch wn=4 wp=0.42
 xs6n c3n va phi2e phi2eb vdd vss docara_switch wn=4 wp=0.42
 
+* Overload reset. After an evaluation that ends clipped, the next sampling phase shorts
+* ap to an. Without it C3 carries the clipped result into sampling, the output clips
+* again, and node A keeps an error for two more samples. Node A stores no offset in
+* that one cycle, so the first sample after an overload carries the offset times five.
+
+* range sensors, tripping at 0.93 to 1.01 V between the outputs (ss_cold highest).
+* Settled results are at most 0.5 V apart, where a sensor leaks under 1 nA, and
+* clipped ones at least 1.6 V. Sampling can take the outputs 0.75 V apart, where up
+* to 1 uA (ff_cold) flows into the lower output, which the loop supplies.
+xsensep clipb outp outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsensen clipb outn outp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* sensor load, 3.3 uA (ss_hot) to 11 uA (ff_cold) while a sensor conducts
+xsenseload clipb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* clip is taken in evaluation and held on the gate input over sampling. The held node
+* leaks mostly through the open gate towards clip, which is low while the outputs are in
+* range, so an operating point in sampling finds the reset off.
+xclip clipb vss vss vdd vdd clip sky130_fd_sc_hd__inv_1
+xclipheld clip clipheld phi2 phi2b vdd vss docara_switch wn=0.42 wp=0.42
+xresetb clipheld phi1e vss vss vdd vdd resetb sky130_fd_sc_hd__nand2_1
+xresetinv resetb vss vss vdd vdd reset sky130_fd_sc_hd__inv_1
+
+* reset switch, one device across node A so that its channel charge goes to common mode
+xreset ap an reset resetb vdd vss docara_switch wn=1 wp=0.42
+
 * Gain groups to node A. At 0.5 V the NMOS carries the current, and it is weakest hot:
 * the two-unit switch measures 388 Ohm at ss_hot and 268 Ohm at ss_cold (pole at
 * 820 MHz with its 0.5 pF), the four-unit one 196 and 128 Ohm (810 MHz with 1 pF).
