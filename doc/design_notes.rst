@@ -229,8 +229,8 @@ clipped at a rail the next sampling phase clips as well, and node A keeps a
 charge error for one more cycle. The third sample is within 0.11 % at tt and
 ss_cold but 1.0 % off at ss_hot and 18.6 % at ff_cold (extracted), where
 the wider swing at 1.98 V leaves a larger error. No repair in the core can
-widen the swing, so the overload rows stay open until the network resets
-node A and C3 after an overload.
+widen the swing. The network now resets node A after a clipped evaluation
+(Overload reset in the network, below).
 
 Reference
 ---------
@@ -782,3 +782,97 @@ minus and plus 3 sigma:
    * - out_cm_err_mv
      - -12.6 to +18.1 mV
      - -12.5 to +17.7 mV
+
+Overload reset in the network
+-----------------------------
+
+The overload bench holds one input at a rail through the 100 Ohm source for
+five cycles and then releases it to half scale of the other sign. We first
+read the waveforms at tt on a copy of the bench with the tie stand-in in place
+of the select logic's gate netlist (extracted core, commit 8326bd0, high
+case). The copy reads 149.14 % and 20.3 mV where the bench reads 149.14 % and
+20.8 mV.
+
+=========  ================================  ==================  ========
+Time       End of                            outp, outn          ap - an
+=========  ================================  ==================  ========
+799.9 ns   last overloaded evaluation        1.800 V, 0.012 V    -248 mV
+849.9 ns   sampling, input back in range     1.800 V, 0.012 V    -340 mV
+899.9 ns   first evaluation                  1.800 V, 0.012 V    -51 mV
+949.9 ns   sampling                          1.800 V, 0.012 V    -219 mV
+999.9 ns   second evaluation                 1.522 V, 0.280 V    0.0 mV
+1049.9 ns  sampling                          1.704 V, 0.090 V    -0.2 mV
+1099.9 ns  third evaluation                  -0.2488 V apart     0.0 mV
+=========  ================================  ==================  ========
+
+The outputs clip at the rails, and the earlier reading of the chain holds
+with one correction. The sampling request vo1 = 1.25 vo2 - vin is only true
+after an evaluation that settled. After a clipped one, the island still holds
+the whole charge of the overloaded sample, and sampling asks for the clipped
+level plus (C1/C3) times the change of input, 0.93 V more at gain four in the
+high case. The output stays at the rails and node A ends 340 mV off, which
+costs the first sample and, one cycle later, the second. The third sampling
+phase ran at 1.70 and 0.09 V, where the OTA has little gain, so even the third
+sample was 0.12 % off.
+
+**Attempt 1: reset node A after a clipped evaluation (kept).** Two small
+NMOS sensors, each with its gate on one output and its source on the other,
+pull a node low when the outputs are more than about 0.95 V apart. An
+inverter turns that into clip, a transmission gate on phi2 holds clip over
+the next sampling phase, and a NAND with phi1e drives one switch across node
+A (ap to an). The sensors trip at 0.930 V (tt), 0.939 V (ss_hot), 1.015 V
+(ss_cold) and 0.943 V (ff_cold) between the outputs, from a DC sweep of the
+sensors with their load and an inverter. A settled result is at most 0.5 V
+apart, and clipped outputs are 1.6 V apart or more. In normal operation the
+switch gate never moves, so node A sees no new charge, and the reset only
+adds a switch junction to each side of node A. Shorting node A across leaves
+it without the stored offset for that one cycle, so the first sample after
+an overload carries five times the offset at gain four.
+
+The table gives the second sample after release (worse case, percent of 1 V)
+and its output common mode, from ``signoff sim signoff/docara.toml overload
+--corner CORNER --samples 0`` on the extracted core, before (commit 8326bd0)
+and after (commit 9a608da). The third sample is printed only.
+
+=========  =============  ============  ============  ============
+Corner     Second before  Second after  CM before     CM after
+=========  =============  ============  ============  ============
+tt         +149.1 %       +0.0008 %     +20.8 mV      +21.0 mV
+ss_hot     -146.4 %       (running)     -36.0 mV      (running)
+ss_cold    -144.2 %       -0.0014 %     -13.2 mV      -6.8 mV
+ff_cold    +185.1 %       +0.0002 %     +38.5 mV      +27.3 mV
+=========  =============  ============  ============  ============
+
+The reset does not touch the common mode, so the common-mode figure is what
+the stage does after its input common mode steps back. With one input at a
+rail, the sampled input common mode is 1.37 V or 0.47 V, and at the release
+node A's common mode jumps by C1/(C1 + C2 + C3) of the step (0.66 V at tt in
+the low case) and then returns to va by about 0.6 a cycle. The output common
+mode also depends on the output level in this bench: at tt it reads +17.6 mV
+on the settled +0.25 V result at 2.8 us and -5.0 mV on the settled -0.25 V
+one, with a CMFB loop of 20.5 dB at DC (loop bench). The second sample sits
+close to that settled level, which is why the tt figure has the least margin.
+
+A stage with in-range inputs should give the same figures as before. The
+table compares the benches at gain four before (commit 8326bd0) and after
+(commit 9a608da), with ``signoff sim signoff/docara.toml BENCH --corner
+CORNER --samples 0 --at gain=4`` on the extracted core.
+
+================================  ===========  ===========
+Figure                            Before       After
+================================  ===========  ===========
+accuracy gain_err_pct, tt         +0.00042 %   -0.0001 %
+accuracy first_sample_err_pct     -0.02173 %   -0.02188 %
+accuracy out_cm_err_mv, tt        +1.442 mV    +1.423 mV
+accuracy out_cm_err_mv, ss_hot    +2.257 mV    +2.209 mV
+accuracy out_cm_err_mv, ss_cold   -4.766 mV    -4.757 mV
+accuracy out_cm_err_mv, ff_cold   -0.978 mV    -0.916 mV
+step settle_err_pct, tt           0.00870 %    0.00868 %
+step lag_ns, tt                   2.887 ns     2.881 ns
+transfer_standin gain_err_pct     -0.00027 %   -0.00093 %
+transfer_standin linearity_mv     0.0047 mV    0.0194 mV
+transfer_standin power_mw         4.3501 mW    4.3502 mW
+loop pm_dm_deg, tt                74.772 deg   74.773 deg
+loop pm_sampling_deg, tt          62.716 deg   62.706 deg
+loop loop_sampling_dc_db, tt      82.746 dB    82.744 dB
+================================  ===========  ===========
