@@ -827,31 +827,71 @@ apart, and clipped outputs are 1.6 V apart or more. In normal operation the
 switch gate never moves, so node A sees no new charge, and the reset only
 adds a switch junction to each side of node A. Shorting node A across leaves
 it without the stored offset for that one cycle, so the first sample after
-an overload carries five times the offset at gain four.
+an overload carries five times the offset at gain four. At ss_hot and
+ss_cold the switch also leaves 0.7 to 2 mV across node A at the end of that
+phase, and the first sample is 0.8 to 1.3 % of 1 V off (0.09 % at tt). The
+second sample does not depend on it, as long as the first is in range.
 
 The table gives the second sample after release (worse case, percent of 1 V)
 and its output common mode, from ``signoff sim signoff/docara.toml overload
 --corner CORNER --samples 0`` on the extracted core, before (commit 8326bd0)
-and after (commit 9a608da). The third sample is printed only.
+and after (commit 9a608da). The third sample is within 0.0011 % everywhere.
 
 =========  =============  ============  ============  ============
 Corner     Second before  Second after  CM before     CM after
 =========  =============  ============  ============  ============
 tt         +149.1 %       +0.0008 %     +20.8 mV      +21.0 mV
-ss_hot     -146.4 %       (running)     -36.0 mV      (running)
+ss_hot     -146.4 %       +0.0016 %     -36.0 mV      +10.6 mV
 ss_cold    -144.2 %       -0.0014 %     -13.2 mV      -6.8 mV
 ff_cold    +185.1 %       +0.0002 %     +38.5 mV      +27.3 mV
 =========  =============  ============  ============  ============
 
-The reset does not touch the common mode, so the common-mode figure is what
-the stage does after its input common mode steps back. With one input at a
-rail, the sampled input common mode is 1.37 V or 0.47 V, and at the release
-node A's common mode jumps by C1/(C1 + C2 + C3) of the step (0.66 V at tt in
-the low case) and then returns to va by about 0.6 a cycle. The output common
-mode also depends on the output level in this bench: at tt it reads +17.6 mV
-on the settled +0.25 V result at 2.8 us and -5.0 mV on the settled -0.25 V
-one, with a CMFB loop of 20.5 dB at DC (loop bench). The second sample sits
-close to that settled level, which is why the tt figure has the least margin.
+The second sample is right to 0.002 % at every corner, and the
+overload_recovery row is met. The common mode of that sample is within
+25 mV except at ff_cold, where the low case reads +27.3 mV. The reset does
+not touch the common mode, and the waveforms at ff_cold (copy of the bench,
+low case) show where it comes from:
+
+=========  =========  =========  ==========  =========
+Time       vcm        va         Output CM   ap
+=========  =========  =========  ==========  =========
+2099.9 ns  0.8818 V   0.4888 V   0.9939 V    0.648 V
+2106 ns    0.8982 V   0.5554 V               0.674 V
+2199.9 ns  0.9158 V   0.5317 V   0.9376 V    0.666 V
+2299.9 ns  0.9196 V   0.5234 V   0.9266 V    0.599 V
+2799.9 ns  0.9068 V   0.5062 V   0.9164 V    0.505 V
+=========  =========  =========  ==========  =========
+
+With one input at a rail the sampled input common mode is 1.37 V or 0.47 V,
+so the release is a common-mode step of about 0.43 V at the C1 plates. It
+reaches the output common mode by several paths. Node A's common mode jumps
+by C1/(C1 + C2 + C3) of the step and returns by about 0.6 a cycle, and each
+evaluation hands the excess to va through S6. vcm is pushed up as the
+sampling phase starts, where S3 and the CMFB's refresh capacitors bring back
+charge taken at the clipped outputs' common mode (0.994 V). The unused
+gain-eight group (1 pF a side from the C1 plate to its hold switch at va)
+also kicks va by 70 to 100 mV when S1 closes. The output common mode falls
+with node A's (0.938, 0.927 and 0.920 V on the first three samples) and is
+still +16.4 mV at 2.8 us, against -4.1 mV on the settled -0.25 V result of the
+high case. A check on a copy of the bench, with the gain-eight group held at
+an ideal 0.5 V source instead of va, removed the va jump but left the figure
+at +26.6 mV, so that path does not set it.
+
+**Attempt 2: reset node A to va instead of across (dropped).** Two switches
+from ap and an to va, on the same reset, put node A's common mode back at va
+in the first sampling phase. At ff_cold (copy of the bench) the second
+sample stayed right (+0.0006 %), but its common mode got worse, +28.3 mV
+against +26.6 mV, because the island's common-mode charge now went into va at
+once. Node A, tied to va, stood at 0.564 V at the end of that phase.
+
+The overload_common_mode row stays open with the figures of attempt 1. The
+second sample is now a common-mode question and not a differential one, and
+its error is the stage's recovery from a 0.43 V input common-mode step. The
+analysis points at two ways to reach 25 mV at ff_cold. One is to return node
+A's common-mode charge somewhere other than va at the release, since the
+reference cannot take it. The other is a faster common-mode recovery in the
+core, whose CMFB loop has only 20.5 dB at DC. Both lie outside a small change
+to the network.
 
 A stage with in-range inputs should give the same figures as before. The
 table compares the benches at gain four before (commit 8326bd0) and after
@@ -876,3 +916,13 @@ loop pm_dm_deg, tt                74.772 deg   74.773 deg
 loop pm_sampling_deg, tt          62.716 deg   62.706 deg
 loop loop_sampling_dc_db, tt      82.746 dB    82.744 dB
 ================================  ===========  ===========
+
+The transfer_standin differences are the transient's own tolerance. Both
+decks, rerun with ``.option reltol=1e-4``, agree on every one of the 16
+levels within 0.2 uV (gain error -0.00035 % both, linearity 0.21 and 0.22
+uV). The accuracy and step decks were not rerun that way, so their changes
+(at most 0.06 mV of output common mode and 0.0005 % of gain error) are not
+told apart from the tolerance. The loop bench, which is a small-signal
+run, agrees within 0.01 deg, and its sampling-phase loop gain (82.7 dB)
+shows that the operating point with the phases held in sampling finds the
+reset off.
