@@ -884,14 +884,38 @@ sample stayed right (+0.0006 %), but its common mode got worse, +28.3 mV
 against +26.6 mV, because the island's common-mode charge now went into va at
 once. Node A, tied to va, stood at 0.564 V at the end of that phase.
 
+**Attempt 3: bleed node A's common mode to ground during the reset (not
+adopted yet).** The single switch across node A became two switches from ap
+and an to a shared node, with a diode-connected lvt NMOS (4/0.15) from that
+node to vss. The short still acts across node A, and an excess of node A's
+common mode above about one threshold now goes to vss instead of va. On
+copies of the bench (tie stand-in, commit 7c0e5c3 with this change) the
+second sample stays right and its common mode falls within 25 mV at every
+corner:
+
+=========  ============  ============
+Corner     Second        CM
+=========  ============  ============
+tt         +0.0009 %     +12.5 mV
+ss_hot     +0.0020 %     +3.0 mV
+ss_cold    +0.0009 %     -7.0 mV
+ff_cold    +0.0004 %     +18.8 mV
+=========  ============  ============
+
+It is not in the netlist yet, for two reasons. In normal operation the shared
+node settles at 0.11 to 0.18 V (ff_cold), so each open switch holds about
+0.35 V from node A and leaks into the diode, a DC path off node A that the
+accuracy, step and transfer benches have not been run on. The committed
+overload bench has not been run on it either. A regular-threshold NMOS for
+the two switches would cut that leakage and is the next thing to measure.
+
 The overload_common_mode row stays open with the figures of attempt 1. The
 second sample is now a common-mode question and not a differential one, and
-its error is the stage's recovery from a 0.43 V input common-mode step. The
-analysis points at two ways to reach 25 mV at ff_cold. One is to return node
-A's common-mode charge somewhere other than va at the release, since the
-reference cannot take it. The other is a faster common-mode recovery in the
-core, whose CMFB loop has only 20.5 dB at DC. Both lie outside a small change
-to the network.
+its error is the stage's recovery from a 0.43 V input common-mode step.
+Attempt 2 shows that va cannot take node A's common-mode charge, and attempt
+3 shows that sending it to ground instead brings ff_cold to +18.8 mV. The
+other way is a faster common-mode recovery in the core, whose CMFB loop has
+only 20.5 dB at DC.
 
 A stage with in-range inputs should give the same figures as before. The
 table compares the benches at gain four before (commit 8326bd0) and after
