@@ -51,9 +51,9 @@ xsensen clipb outn outp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 * sensor load, 3.3 uA (ss_hot) to 11 uA (ff_cold) while a sensor conducts
 xsenseload clipb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* clip is taken in evaluation and held on the gate input over sampling. The held node
-* leaks mostly through the open gate towards clip, which is low while the outputs are in
-* range, so an operating point in sampling finds the reset off.
+* clip is taken in evaluation and held on the NAND input over sampling. While the pass
+* gate is off, the held node leaks mostly through its channel towards clip, which is low
+* while the outputs are in range, so an operating point in sampling finds the reset off.
 xclip clipb vss vss vdd vdd clip sky130_fd_sc_hd__inv_1
 xclipheld clip clipheld phi2 phi2b vdd vss docara_switch wn=0.42 wp=0.42
 xresetb clipheld phi1e vss vss vdd vdd resetb sky130_fd_sc_hd__nand2_1
