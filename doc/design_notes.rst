@@ -905,9 +905,11 @@ ff_cold    +0.0004 %     +18.8 mV
 It is not in the netlist yet, for two reasons. In normal operation the shared
 node settles at 0.11 to 0.18 V (ff_cold), so each open switch holds about
 0.35 V from node A and leaks into the diode, a DC path off node A that the
-accuracy, step and transfer benches have not been run on. The committed
-overload bench has not been run on it either. A regular-threshold NMOS for
-the two switches would cut that leakage and is the next thing to measure.
+accuracy, step and transfer benches have not been run on. The overload bench
+itself, run with this network in place (``--corner ff_cold,tt``), gives
++0.0003 % and +19.1 mV at ff_cold and +0.0009 % and +12.3 mV at tt, and
+has not been run at ss_hot and ss_cold. A regular-threshold NMOS for the two
+switches would cut that leakage and is the next thing to measure.
 
 The overload_common_mode row stays open with the figures of attempt 1. The
 second sample is now a common-mode question and not a differential one, and
