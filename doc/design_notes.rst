@@ -231,8 +231,8 @@ clipped at a rail the next sampling phase clips as well, and node A keeps a
 charge error for one more cycle. The third sample is within 0.11 % at tt and
 ss_cold but 1.0 % off at ss_hot and 18.6 % at ff_cold (extracted), where
 the wider swing at 1.98 V leaves a larger error. No repair in the core can
-widen the swing, so the overload rows stay open until the network resets
-node A and C3 after an overload.
+widen the swing. The network now resets node A after a clipped evaluation
+(Overload reset in the network, below).
 
 Compensation on the extracted core
 ----------------------------------
@@ -969,3 +969,173 @@ figures): gain error -0.090 to +0.113 %, offset -0.219 to +0.247 mV, CMRR
 The sweep was stopped there to leave the machine to CI, so the other corners
 at gains two and eight have not been run. CI holds gains two and eight on 20
 samples at tt and gain four on its locked samples at every corner.
+
+Overload reset in the network
+-----------------------------
+
+The overload bench holds one input at a rail through the 100 Ohm source for
+five cycles and then releases it to half scale of the other sign. We first
+read the waveforms at tt on a copy of the bench with the tie stand-in in place
+of the select logic's gate netlist (extracted core, commit 8326bd0, high
+case). The copy reads 149.14 % and 20.3 mV where the bench reads 149.14 % and
+20.8 mV.
+
+=========  ================================  ==================  ========
+Time       End of                            outp, outn          ap - an
+=========  ================================  ==================  ========
+799.9 ns   last overloaded evaluation        1.800 V, 0.012 V    -248 mV
+849.9 ns   sampling, input back in range     1.800 V, 0.012 V    -340 mV
+899.9 ns   first evaluation                  1.800 V, 0.012 V    -51 mV
+949.9 ns   sampling                          1.800 V, 0.012 V    -219 mV
+999.9 ns   second evaluation                 1.522 V, 0.280 V    0.0 mV
+1049.9 ns  sampling                          1.704 V, 0.090 V    -0.2 mV
+1099.9 ns  third evaluation                  -0.2488 V apart     0.0 mV
+=========  ================================  ==================  ========
+
+The outputs clip at the rails, and the earlier reading of the chain holds
+with one correction. The sampling request vo1 = 1.25 vo2 - vin is only true
+after an evaluation that settled. After a clipped one, the island still holds
+the whole charge of the overloaded sample, and sampling asks for the clipped
+level plus (C1/C3) times the change of input, 0.93 V more at gain four in the
+high case. The output stays at the rails and node A ends 340 mV off, which
+costs the first sample and, one cycle later, the second. The third sampling
+phase ran at 1.70 and 0.09 V, where the OTA has little gain, so even the third
+sample was 0.12 % off.
+
+**Attempt 1: reset node A after a clipped evaluation (kept).** Two small
+NMOS sensors, each with its gate on one output and its source on the other,
+pull a node low when the outputs are more than about 0.95 V apart. An
+inverter turns that into clip, a transmission gate on phi2 holds clip over
+the next sampling phase, and a NAND with phi1e drives one switch across node
+A (ap to an). The sensors trip at 0.930 V (tt), 0.939 V (ss_hot), 1.015 V
+(ss_cold) and 0.943 V (ff_cold) between the outputs, from a DC sweep of the
+sensors with their load and an inverter. A settled result is at most 0.5 V
+apart, and clipped outputs are 1.6 V apart or more. In normal operation the
+switch gate never moves, so node A sees no new charge, and the reset only
+adds a switch junction to each side of node A. Shorting node A across leaves
+it without the stored offset for that one cycle, so the first sample after
+an overload carries five times the offset at gain four. At ss_hot and
+ss_cold the switch also leaves 0.7 to 2 mV across node A at the end of that
+phase, and the first sample is 0.8 to 1.3 % of 1 V off (0.09 % at tt). The
+second sample does not depend on it, as long as the first is in range.
+
+The table gives the second sample after release (worse case, percent of 1 V)
+and its output common mode, from ``signoff sim signoff/docara.toml overload
+--corner CORNER --samples 0`` on the extracted core, before (commit 8326bd0)
+and after (commit 9a608da). The third sample is within 0.0011 % everywhere.
+
+=========  =============  ============  ============  ============
+Corner     Second before  Second after  CM before     CM after
+=========  =============  ============  ============  ============
+tt         +149.1 %       +0.0008 %     +20.8 mV      +21.0 mV
+ss_hot     -146.4 %       +0.0016 %     -36.0 mV      +10.6 mV
+ss_cold    -144.2 %       -0.0014 %     -13.2 mV      -6.8 mV
+ff_cold    +185.1 %       +0.0002 %     +38.5 mV      +27.3 mV
+=========  =============  ============  ============  ============
+
+The second sample is right to 0.002 % at every corner, and the
+overload_recovery row is met. The common mode of that sample is within
+25 mV except at ff_cold, where the low case reads +27.3 mV. The reset does
+not touch the common mode, and the waveforms at ff_cold (copy of the bench,
+low case) show where it comes from:
+
+=========  =========  =========  ==========  =========
+Time       vcm        va         Output CM   ap
+=========  =========  =========  ==========  =========
+2099.9 ns  0.8818 V   0.4888 V   0.9939 V    0.648 V
+2106 ns    0.8982 V   0.5554 V               0.674 V
+2199.9 ns  0.9158 V   0.5317 V   0.9376 V    0.666 V
+2299.9 ns  0.9196 V   0.5234 V   0.9266 V    0.599 V
+2799.9 ns  0.9068 V   0.5062 V   0.9164 V    0.505 V
+=========  =========  =========  ==========  =========
+
+With one input at a rail the sampled input common mode is 1.37 V or 0.47 V,
+so the release is a common-mode step of about 0.43 V at the C1 plates. It
+reaches the output common mode by several paths. Node A's common mode jumps
+by C1/(C1 + C2 + C3) of the step and returns by about 0.6 a cycle, and each
+evaluation hands the excess to va through S6. vcm is pushed up as the
+sampling phase starts, where S3 and the CMFB's refresh capacitors bring back
+charge taken at the clipped outputs' common mode (0.994 V). The unused
+gain-eight group (1 pF a side from the C1 plate to its hold switch at va)
+also kicks va by 70 to 100 mV when S1 closes. The output common mode falls
+with node A's (0.938, 0.927 and 0.920 V on the first three samples) and is
+still +16.4 mV at 2.8 us, against -4.1 mV on the settled -0.25 V result of the
+high case. A check on a copy of the bench, with the gain-eight group held at
+an ideal 0.5 V source instead of va, removed the va jump but left the figure
+at +26.6 mV, so that path does not set it.
+
+**Attempt 2: reset node A to va instead of across (dropped).** Two switches
+from ap and an to va, on the same reset, put node A's common mode back at va
+in the first sampling phase. At ff_cold (copy of the bench) the second
+sample stayed right (+0.0006 %), but its common mode got worse, +28.3 mV
+against +26.6 mV, because the island's common-mode charge now went into va at
+once. Node A, tied to va, stood at 0.564 V at the end of that phase.
+
+**Attempt 3: bleed node A's common mode to ground during the reset (not
+adopted yet).** The single switch across node A became two switches from ap
+and an to a shared node, with a diode-connected lvt NMOS (4/0.15) from that
+node to vss. The short still acts across node A, and an excess of node A's
+common mode above about one threshold now goes to vss instead of va. On
+copies of the bench (tie stand-in, commit 7c0e5c3 with this change) the
+second sample stays right and its common mode falls within 25 mV at every
+corner:
+
+=========  ============  ============
+Corner     Second        CM
+=========  ============  ============
+tt         +0.0009 %     +12.5 mV
+ss_hot     +0.0020 %     +3.0 mV
+ss_cold    +0.0009 %     -7.0 mV
+ff_cold    +0.0004 %     +18.8 mV
+=========  ============  ============
+
+It is not in the netlist yet, for two reasons. In normal operation the shared
+node settles at 0.11 to 0.18 V (ff_cold), so each open switch holds about
+0.35 V from node A and leaks into the diode, a DC path off node A that the
+accuracy, step and transfer benches have not been run on. The overload bench
+itself, run with this network in place (``--corner ff_cold,tt``), gives
++0.0003 % and +19.1 mV at ff_cold and +0.0009 % and +12.3 mV at tt, and
+has not been run at ss_hot and ss_cold. A regular-threshold NMOS for the two
+switches would cut that leakage and is the next thing to measure.
+
+The overload_common_mode row stays open with the figures of attempt 1. The
+second sample is now a common-mode question and not a differential one, and
+its error is the stage's recovery from a 0.43 V input common-mode step.
+Attempt 2 shows that va cannot take node A's common-mode charge, and attempt
+3 shows that sending it to ground instead brings ff_cold to +18.8 mV. The
+other way is a faster common-mode recovery in the core, whose CMFB loop has
+only 20.5 dB at DC.
+
+A stage with in-range inputs should give the same figures as before. The
+table compares the benches at gain four before (commit 8326bd0) and after
+(commit 9a608da), with ``signoff sim signoff/docara.toml BENCH --corner
+CORNER --samples 0 --at gain=4`` on the extracted core.
+
+================================  ===========  ===========
+Figure                            Before       After
+================================  ===========  ===========
+accuracy gain_err_pct, tt         +0.00042 %   -0.0001 %
+accuracy first_sample_err_pct     -0.02173 %   -0.02188 %
+accuracy out_cm_err_mv, tt        +1.442 mV    +1.423 mV
+accuracy out_cm_err_mv, ss_hot    +2.257 mV    +2.209 mV
+accuracy out_cm_err_mv, ss_cold   -4.766 mV    -4.757 mV
+accuracy out_cm_err_mv, ff_cold   -0.978 mV    -0.916 mV
+step settle_err_pct, tt           0.00870 %    0.00868 %
+step lag_ns, tt                   2.887 ns     2.881 ns
+transfer_standin gain_err_pct     -0.00027 %   -0.00093 %
+transfer_standin linearity_mv     0.0047 mV    0.0194 mV
+transfer_standin power_mw         4.3501 mW    4.3502 mW
+loop pm_dm_deg, tt                74.772 deg   74.773 deg
+loop pm_sampling_deg, tt          62.716 deg   62.706 deg
+loop loop_sampling_dc_db, tt      82.746 dB    82.744 dB
+================================  ===========  ===========
+
+The transfer_standin differences are the transient's own tolerance. Both
+decks, rerun with ``.option reltol=1e-4``, agree on every one of the 16
+levels within 0.2 uV (gain error -0.00035 % both, linearity 0.21 and 0.22
+uV). The accuracy and step decks were not rerun that way, so their changes
+(at most 0.06 mV of output common mode and 0.0005 % of gain error) are not
+told apart from the tolerance. The loop bench, which is a small-signal
+run, agrees within 0.01 deg, and its sampling-phase loop gain (82.7 dB)
+shows that the operating point with the phases held in sampling finds the
+reset off.
