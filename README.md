@@ -96,61 +96,62 @@ be steady from the falling clk edge to the rising one.
 
 ## Results
 
-The extracted columns are the `signoff run` that `.ci/run` made on a clean
-clone of commit 2fe9ab6, which ended SIGNOFF PASS on both configurations.
-The core (docara_core) is simulated from its layout, extracted with
-capacitance, and the other blocks from their netlists. The schematic columns
-are `signoff sim signoff/docara.toml BENCH --schematic` on commit 362736b,
-with the same corners and mismatch samples; no netlist or layout has changed
-since. The tt column is the nominal run at tt (1.8 V, 27 C), worst is the
-worst of tt, ss_hot, ss_cold and ff_cold, and a mismatch row gives mean minus
-and plus 3 sigma over the fixed seeds. The model rows compare
-model/docara.sv, with the parameters that the model bench fits at each
-corner, against the extracted stage. doc/datasheet.rst has the same figures
-with their sources, the timing and the model.
+The figures are from the `signoff run` that `.ci/run` made on a clean clone of
+commit f863be2, on the extracted core (docara_core from its layout, with
+capacitance) and the other blocks from their netlists, except the three
+phase-margin rows. In that run the loop bench lost its ff_cold runs, because
+the overload reset's held flag floated with the phases held and opened the
+sampling loop; commit a486b86 holds it low in the bench, and the phase-margin
+rows here are `signoff sim signoff/docara.toml loop --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0 --at gain=G` on that commit (the
+evaluation margins at the other corners are the same as in the CI run to
+0.01 deg). tt is 1.8 V and 27 C, worst is the worst of tt, ss_hot, ss_cold
+and ff_cold, and a mismatch row gives mean minus and plus 3 sigma over its
+fixed seeds (20 samples a corner for gain error, 30 at tt for offset, CMRR
+and the common mode, 20 at tt at gains two and eight). Rows with one figure
+at gains two and eight run there at tt only. The model rows compare
+model/docara.sv at gain four with the extracted stage.
 
-| Row | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst |
-|---|---|---|---|---|---|
-| settling, 40 ns after the rising clk edge | at most 0.1 % | 0.0050 % | 0.0076 % (ss_hot) | 0.0063 % | 0.0103 % (ss_hot) |
-| gain error, 20 samples a corner | within ±1.0 % | -0.100 to +0.094 % | +0.102 % (ss_cold) | -0.117 to +0.119 % | +0.123 % (ss_cold) |
-| offset, 30 samples at tt | within ±3 mV | -0.078 to +0.068 mV | | -0.070 to +0.084 mV | |
-| sampled CMRR, 30 samples at tt | at least 50 dB | 74.5 dB | | 71.0 dB | |
-| phase margin, differential loop | at least 60 deg | 78.2 deg | 71.3 deg (ss_cold) | 76.8 deg | 70.0 deg (ss_cold) |
-| phase margin, CMFB loop | at least 50 deg | 82.0 deg | 75.9 deg (ss_cold) | 82.4 deg | 75.9 deg (ss_cold) |
-| power at tt, clock generator included | at most 5.4 mW | 4.30 mW | | 4.30 mW | |
-| model against transistors, 16-level ramp | at most 2 mV | | | 0.021 mV | 0.032 mV (ff_cold) |
-| SFDR on the model, 1 MHz full scale (stretch) | at least 66 dB | | | 108.2 dB (model) | 96.4 dB (ss_hot, model) |
-| input-referred noise (stretch, estimate) | at most 150 uV | 222 uV, missed | 224 uV (ss_hot) | 219 uV, missed | 220 uV (ss_hot) |
-| function at tt, gain against four | within ±1.0 % | -0.0039 % | | -0.0021 % | |
-| function at every corner | within ±1.0 % | -0.0039 % | -0.0039 % (tt) | -0.0021 % | -0.0026 % (ff_cold) |
-| start-up after a supply ramp | at most 10 us | 4.0 us | 4.8 us (ss_hot) | 4.0 us | 4.8 us (ss_hot) |
-| clock non-overlap, switches as load | at least 1.5 ns | 1.87 ns | 1.63 ns (ff_cold) | 1.87 ns | 1.63 ns (ff_cold) |
-| first sample after a full-scale jump (project row) | within ±0.1 % | -0.019 % | -0.027 % (ss_hot) | -0.020 % | -0.027 % (ss_hot) |
-| output common mode, 30 samples at tt (project row) | within ±25 mV | -10.8 to +16.7 mV | | -10.3 to +20.1 mV | |
-| output common mode at each corner (project row) | within ±25 mV | -0.5 mV | -7.0 mV (ss_cold) | +2.0 mV | -5.7 mV (ss_cold) |
-| reference loop phase margin (project row) | at least 60 deg | 72.0 deg | 65.3 deg (ss_cold) | 72.0 deg | 65.3 deg (ss_cold) |
-| start-up over 10 samples at tt (project row) | at most 10 us | 4.0 us | | 4.0 to 4.2 us | |
-| supply rejection, 1 MHz, 10 samples at tt (stretch) | at least 60 dB | 79.8 dB worst | | 77.0 dB worst | |
+| Row | Limit | Gain 4, tt | Gain 4, worst | Gain 2, tt | Gain 2, worst | Gain 8, tt | Gain 8, worst |
+|---|---|---|---|---|---|---|---|
+| settling, 40 ns after the rising clk edge | at most 0.1 % | +0.0079 % | +0.0132 % (ss_hot) | +0.0083 % | +0.0109 % (ss_hot) | +0.0011 % | +0.0687 % (ss_hot) |
+| gain error, mean ±3 sigma | within ±1.0 % | -0.078 to +0.100 % | -0.079 to +0.101 % (ff_cold) | -0.090 to +0.114 % |  | -0.071 to +0.089 % |  |
+| phase margin, differential loop | at least 60 deg | 77.0 deg | 71.3 deg (ss_cold) | 71.2 deg | 62.8 deg (ss_cold) | 77.8 deg | 70.5 deg (ss_cold) |
+| phase margin, CMFB loop | at least 50 deg | 86.9 deg | 81.9 deg (ss_cold) | 86.2 deg | 81.0 deg (ss_cold) | 81.8 deg | 75.4 deg (ss_cold) |
+| offset referred to the input, mean ±3 sigma | within ±3 mV | -0.114 to +0.126 mV |  | -0.254 to +0.290 mV |  | -0.062 to +0.071 mV |  |
+| sampled CMRR, mean −3 sigma | at least 50 dB | 73.7 dB |  | 57.3 dB |  | 71.6 dB |  |
+| power at tt | at most 5.4 mW | 4.36 mW |  | 4.36 mW |  | 4.36 mW |  |
+| model against transistors, 16-level ramp | at most 2 mV | 0.0045 mV | 0.0064 mV (ss_cold) |  |  |  |  |
+| SFDR on the model (stretch) | at least 66 dB | 107.9 dB | 96.1 dB (ss_hot) |  |  |  |  |
+| input-referred noise (stretch, estimate) | at most 150 uV | 236 uV, missed | 254 uV (ss_hot), missed |  |  |  |  |
+| function, gain against the setting | within ±1.0 % | -0.0005 % | -0.0005 % (ff_cold) | +0.0001 % | -0.0007 % (ss_cold) | -0.0008 % | -0.0008 % (ss_hot) |
+| start-up after a supply ramp | at most 10 us | 4.1 us | 4.9 us (ss_hot) |  |  |  |  |
+| clock non-overlap | at least 1.5 ns | 1.86 ns | 1.61 ns (ff_cold) |  |  |  |  |
+| first sample after a full-scale jump | within ±0.1 % | -0.022 % | -0.031 % (ss_hot) | -0.015 % | -0.020 % (ss_hot) | -0.039 % | -0.067 % (ss_hot) |
+| output common mode, 30 samples at tt | within ±25 mV | -9.9 to +17.3 mV |  |  |  |  |  |
+| output common mode at each corner | within ±25 mV | +1.4 mV | -4.8 mV (ss_cold) | +1.4 mV | -4.7 mV (ss_cold) | +1.6 mV | -5.1 mV (ss_cold) |
+| reference loop phase margin | at least 60 deg | 72.0 deg | 65.3 deg (ss_cold) |  |  |  |  |
+| start-up, 10 mismatch samples at tt (stand-in logic) | at most 10 us | 4.0 to 4.2 us |  |  |  |  |  |
+| supply rejection, 1 MHz, worst of 10 samples (stretch) | at least 60 dB | 74.3 dB |  |  |  |  |  |
+| SFDR of the sampled 1.09 MHz sine (project row at ss_cold) | at least 75 dB |  |  |  |  |  | 91.5 dB (ss_cold) |
+| first sample after ready rises, gain change 4 to 8 and 8 to 2 | within ±0.1 % | +0.00001 % |  |  |  |  |  |
+| second sample after a rail overload | within ±0.1 % | +0.0008 % | +0.0016 % (ss_hot) |  |  |  |  |
+| output common mode of that sample | within ±25 mV | +20.7 mV | +27.5 mV (ff_cold), missed |  |  |  |  |
 
-The model rows have no schematic column, because the model is compared with
-the extracted stage only. The reference's loop does not involve the core, so
-its two columns are the same runs of its schematic. The schematic figure of
-supply rejection is from `signoff sim signoff/docara.toml psrr --corner tt
---samples 10 --schematic` on commit 898e478, after its bench was given the
-same CMFB preset as the other transient benches. Noise is the one row
-missed (219 uV against 150 uV); signoff/pending and the datasheet give the
-reason.
-
-Some figures that are not rows, from the same extracted run: the delay from
-the rising clk edge to phi2 is 2.9 ns at tt and 3.6 ns at ss_hot (step
-bench), the differential loop crosses over at 49.7 MHz at tt and 40.2 MHz at
-ss_hot, and the sampling-phase margin is 66.3 deg at worst (ss_cold). The OTA
-alone (ota bench, schematic, `make blocks`) keeps 90.0 dB at +-0.375 V a side
-at tt and 84.6 dB at ss_hot. The drawn core passes its own configuration,
-signoff/docara_core.toml, with SIGNOFF PASS: DRC clean in the kit's KLayout
-deck and in Magic, LVS matched, and the differential phase margin on the
-extracted core 70.0 deg at worst (ss_cold). doc/layout.rst describes the
-drawing.
+That CI run did not sign off signoff/docara.toml: the four phase-margin rows
+had no value at ff_cold for the reason above, and the output common mode
+after an overload missed at ff_cold (+27.5 mV against ±25 mV), which stands
+in signoff/pending with the three attempts at it. Every other row held. Noise (stretch) is missed and
+the sampling-phase margin at gain two and ss_cold (47.3 deg) is under its
+55 deg design budget; both are printed and gate nothing. The select logic's
+rows ran once: 0 failures and 0 unknown outputs in its testbench and reset
+test, 0 DRC violations after routing, and worst slack with a 5 % derate of
+76.76 ns setup and 1.058 ns hold at ss, 100 C, 1.60 V and 78.63 ns setup and
+0.167 ns hold at ff, -40 C, 1.95 V. The drawn core passes its own
+configuration, signoff/docara_core.toml, with SIGNOFF PASS (DRC clean in the
+kit's KLayout deck and in Magic, LVS matched, the differential phase margin
+71.3 deg at worst, ss_cold). doc/layout.rst describes the drawing, and the
+design notes give the figures of each design step.
 
 ## The model
 
