@@ -165,141 +165,68 @@ low there.
 Performance
 -----------
 
-Every figure in this section is from the ``signoff run`` that ``.ci/run``
-made on a clean clone of commit 2fe9ab6, unless a line names another run. Its
-verdicts were SIGNOFF PASS for signoff/docara.toml and for
-signoff/docara_core.toml. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V,
-85 C, slow passives), ss_cold (1.62 V, -40 C, slow passives) and ff_cold
-(1.98 V, -40 C, fast passives). Worst is the worst of the four. A mismatch
-row gives mean minus and plus 3 sigma over its fixed-seed samples. The source
-column says what was simulated: the extracted core means docara_core from its
-layout, extracted with capacitance, with the other blocks as netlists; the
-model means model/docara.sv with the parameters that the model bench fitted
-at that corner.
+The figures are from the ``signoff run`` that ``.ci/run`` made on a clean
+clone of commit f863be2, on the extracted core (docara_core from its layout,
+extracted with capacitance) with the other blocks as netlists, except the
+three phase-margin rows. In that run the loop bench lost its ff_cold runs,
+because the overload reset's held flag floated with the phases held and
+opened the sampling loop; commit a486b86 holds it low in the bench, and the
+phase-margin rows are ``signoff sim signoff/docara.toml loop --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0 --at gain=G`` on that commit. The
+corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, slow passives), ss_cold
+(1.62 V, -40 C, slow passives) and ff_cold (1.98 V, -40 C, fast passives),
+and worst is the worst of the four. A mismatch row gives mean minus and plus
+3 sigma over its fixed-seed samples. The model rows compare model/docara.sv
+at gain four, with the parameters that the model bench fitted at each corner,
+against the extracted stage; the SFDR on the model is the model alone. Rows
+with one figure at gains two and eight run there at tt only.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 13 17 20 20
+.. csv-table::
+   :header: "Row", "Limit", "Gain 4, tt", "Gain 4, worst", "Gain 2, tt", "Gain 2, worst", "Gain 8, tt", "Gain 8, worst"
 
-   * - Figure
-     - Limit
-     - tt
-     - Worst
-     - Source
-   * - settling, 40 ns after the rising clk edge, 1 Vpp step
-     - at most 0.1 %
-     - 0.0063 %
-     - 0.0103 % (ss_hot)
-     - extracted core
-   * - gain error against four, 20 samples a corner
-     - within ±1.0 %
-     - -0.117 to +0.119 %
-     - +0.123 % (ss_cold)
-     - extracted core, mismatch
-   * - input-referred offset, 30 samples
-     - within ±3 mV
-     - -0.070 to +0.084 mV
-     - tt only
-     - extracted core, mismatch
-   * - sampled CMRR, 100 mV common-mode step, 30 samples
-     - at least 50 dB
-     - 71.0 dB
-     - tt only
-     - extracted core, mismatch
-   * - phase margin, differential loop at the gain-of-four feedback factor
-     - at least 60 deg
-     - 76.8 deg
-     - 70.0 deg (ss_cold)
-     - extracted core
-   * - phase margin, CMFB loop in evaluation
-     - at least 50 deg
-     - 82.4 deg
-     - 75.9 deg (ss_cold)
-     - extracted core
-   * - power, clock generator included
-     - at most 5.4 mW
-     - 4.30 mW
-     - tt only
-     - extracted core
-   * - model against transistors, 16-level ramp
-     - at most 2 mV
-     - 0.021 mV
-     - 0.032 mV (ff_cold)
-     - model and extracted core
-   * - SFDR, 1 MHz full-scale sine (stretch)
-     - at least 66 dB
-     - 108.2 dB
-     - 96.4 dB (ss_hot)
-     - model
-   * - input-referred noise, estimate from .noise (stretch)
-     - at most 150 uV
-     - 219 uV, missed
-     - 220 uV (ss_hot), missed
-     - extracted core
-   * - gain of the whole stage against four, 16-level staircase
-     - within ±1.0 %
-     - -0.0021 %
-     - -0.0026 % (ff_cold)
-     - extracted core
-   * - start-up after a 1 us supply ramp
-     - at most 10 us
-     - 4.0 us
-     - 4.8 us (ss_hot)
-     - extracted core
-   * - start-up, 10 samples
-     - at most 10 us
-     - 4.0 to 4.2 us
-     - tt only
-     - extracted core, mismatch
-   * - clock non-overlap, switches as load
-     - at least 1.5 ns
-     - 1.87 ns
-     - 1.63 ns (ff_cold)
-     - clock generator netlist in the stage
-   * - first sample after a full-scale jump, against the level held
-     - within ±0.1 %
-     - -0.020 %
-     - -0.027 % (ss_hot)
-     - extracted core
-   * - output common mode against 0.9 V, 30 samples
-     - within ±25 mV
-     - -10.3 to +20.1 mV
-     - tt only
-     - extracted core, mismatch
-   * - output common mode against 0.9 V
-     - within ±25 mV
-     - +2.0 mV
-     - -5.7 mV (ss_cold)
-     - extracted core
-   * - reference loop phase margin
-     - at least 60 deg
-     - 72.0 deg
-     - 65.3 deg (ss_cold)
-     - reference netlist
-   * - supply rejection, 20 mV ripple at 1 MHz, 10 samples (stretch)
-     - at least 60 dB
-     - 77.0 dB worst, 77.0 to 112.8 dB
-     - tt only
-     - extracted core, mismatch
+   "settling, 40 ns after the rising clk edge", "at most 0.1 %", "+0.0079 %", "+0.0132 % (ss_hot)", "+0.0083 %", "+0.0109 % (ss_hot)", "+0.0011 %", "+0.0687 % (ss_hot)"
+   "gain error, mean ±3 sigma", "within ±1.0 %", "-0.078 to +0.100 %", "-0.079 to +0.101 % (ff_cold)", "-0.090 to +0.114 %", "", "-0.071 to +0.089 %", ""
+   "phase margin, differential loop", "at least 60 deg", "77.0 deg", "71.3 deg (ss_cold)", "71.2 deg", "62.8 deg (ss_cold)", "77.8 deg", "70.5 deg (ss_cold)"
+   "phase margin, CMFB loop", "at least 50 deg", "86.9 deg", "81.9 deg (ss_cold)", "86.2 deg", "81.0 deg (ss_cold)", "81.8 deg", "75.4 deg (ss_cold)"
+   "offset referred to the input, mean ±3 sigma", "within ±3 mV", "-0.114 to +0.126 mV", "", "-0.254 to +0.290 mV", "", "-0.062 to +0.071 mV", ""
+   "sampled CMRR, mean −3 sigma", "at least 50 dB", "73.7 dB", "", "57.3 dB", "", "71.6 dB", ""
+   "power at tt", "at most 5.4 mW", "4.36 mW", "", "4.36 mW", "", "4.36 mW", ""
+   "model against transistors, 16-level ramp", "at most 2 mV", "0.0045 mV", "0.0064 mV (ss_cold)", "", "", "", ""
+   "SFDR on the model (stretch)", "at least 66 dB", "107.9 dB", "96.1 dB (ss_hot)", "", "", "", ""
+   "input-referred noise (stretch, estimate)", "at most 150 uV", "236 uV, missed", "254 uV (ss_hot), missed", "", "", "", ""
+   "function, gain against the setting", "within ±1.0 %", "-0.0005 %", "-0.0005 % (ff_cold)", "+0.0001 %", "-0.0007 % (ss_cold)", "-0.0008 %", "-0.0008 % (ss_hot)"
+   "start-up after a supply ramp", "at most 10 us", "4.1 us", "4.9 us (ss_hot)", "", "", "", ""
+   "clock non-overlap", "at least 1.5 ns", "1.86 ns", "1.61 ns (ff_cold)", "", "", "", ""
+   "first sample after a full-scale jump", "within ±0.1 %", "-0.022 %", "-0.031 % (ss_hot)", "-0.015 %", "-0.020 % (ss_hot)", "-0.039 %", "-0.067 % (ss_hot)"
+   "output common mode, 30 samples at tt", "within ±25 mV", "-9.9 to +17.3 mV", "", "", "", "", ""
+   "output common mode at each corner", "within ±25 mV", "+1.4 mV", "-4.8 mV (ss_cold)", "+1.4 mV", "-4.7 mV (ss_cold)", "+1.6 mV", "-5.1 mV (ss_cold)"
+   "reference loop phase margin", "at least 60 deg", "72.0 deg", "65.3 deg (ss_cold)", "", "", "", ""
+   "start-up, 10 mismatch samples at tt (stand-in logic)", "at most 10 us", "4.0 to 4.2 us", "", "", "", "", ""
+   "supply rejection, 1 MHz, worst of 10 samples (stretch)", "at least 60 dB", "74.3 dB", "", "", "", "", ""
+   "SFDR of the sampled 1.09 MHz sine (project row at ss_cold)", "at least 75 dB", "", "", "", "", "", "91.5 dB (ss_cold)"
+   "first sample after ready rises, gain change 4 to 8 and 8 to 2", "within ±0.1 %", "+0.00001 %", "", "", "", "", ""
+   "second sample after a rail overload", "within ±0.1 %", "+0.0008 %", "+0.0016 % (ss_hot)", "", "", "", ""
+   "output common mode of that sample", "within ±25 mV", "+20.7 mV", "+27.5 mV (ff_cold), missed", "", "", "", ""
 
-The first three limits in the table are the specification's binding rows, as
-are both phase margins, power and the model's agreement. SFDR and noise are
-its stretch rows. Function, start-up and clock non-overlap are its rows on the
-transistors. The first-sample error, the output common mode, the reference's
-margin, start-up under mismatch and supply rejection are the project's own
-rows. Noise is the one row missed: 219 uV at tt against 150 uV. ngspice has
-no periodic noise analysis, so the figure is an estimate from two .noise runs
-with the phase lines held, and the sampled charge on the node-A island (error
-budget, Noise). The sinks of the first stage give most of it, and a quieter
-first stage needs more headroom at its fold nodes than 1.62 V leaves.
+The first rows are the specification's binding rows at gain four, and its
+stretch rows (SFDR on the model, noise). Function, start-up and clock
+non-overlap are its rows on the transistors. The other rows, and every row
+at gains two and eight, are the project's. Two rows are missed: noise (a
+stretch row, 236 uV at tt against 150 uV), and the output common mode of the
+second sample after a rail overload at ff_cold (+27.5 mV against ±25 mV),
+which signoff/pending lists with the attempts at it. ngspice has no periodic
+noise analysis, so the noise figure is an estimate from two .noise runs with
+the phase lines held, and the sampled charge on the node-A island (error
+budget, Noise). The sampling-phase margin is a design budget, printed only;
+gain two keeps 47.3 deg at ss_cold against 55 deg.
 
-Further figures of the same run, which are not rows: the delay from the rising
-clk edge to phi2 is 2.30 ns at ff_cold, 2.88 ns at tt and 3.95 ns at ss_cold
-(step bench); the output slews for 4.8 to 6.9 ns after phi2 rises; the
-differential loop crosses over at 49.7 MHz at tt and 40.2 MHz at ss_hot; the
-loop in sampling keeps 66.3 deg at worst (ss_cold). Power is 4.30 mW at tt
-only, because its row is held there; the design review records 5.27 mW at
-ff_cold from the run of commit 362736b.
+The select logic's rows, from the same run: 0 failures and 0 unknown outputs
+in its testbench and reset test, 0 DRC violations after routing in the stock
+OpenROAD flow, and worst slack with a 5 % derate of 76.76 ns setup and
+1.058 ns hold at ss, 100 C, 1.60 V and of 78.63 ns setup and 0.167 ns hold at
+ff, -40 C, 1.95 V. The kit's Liberty stops at 1.95 V, so 1.98 V is covered
+by the derate alone. The power is 4.36 mW at tt at every gain, clock
+generator and select logic included.
 
 Plots
 -----

@@ -411,3 +411,182 @@ OTA. Node A sits at va = 0.5 V and the output common mode at 0.9 V.
    * - S1 and S2 at 0.9 V
      - lvt NMOS above threshold with body effect
      - about 0.15 V; the settled figures show no loss
+
+Review of the drawn release
+---------------------------
+
+The release with the core drawn was run on benches it did not have (a sine
+near full scale, random levels, an overload, a clock stopped in each phase, a
+supply step, a clk glitch) and read as netlists, layout and model. Its
+findings D1 to D14 added the gain settings' work below, and the checks of that
+revision (G1 to G6) and of the power-down mode and the model (P1 to P8) were
+worked through by hand. Figures are from the extracted core in the CI run of
+commit f863be2 unless a line names another run. Work that a later release
+takes is marked so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 22 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure
+     - Status
+   * - D1
+     - An input held at a rail for five cycles lost two samples and left the
+       output common mode at 1.5 to 1.7 V for eight to twelve samples.
+     - serious
+     - The CMFB's refresh reference is held while a sixth-size mirror of
+       cmref's diode carries more than 1.7 times its normal current, so the
+       control node stays within 30 mV of its working point. No DC path is
+       added on that node.
+     - overload bench, rows overload_recovery and overload_common_mode at
+       every corner: second sample +0.0008 % at tt and +0.0016 % at worst (ss_hot); its common mode +20.7 mV at tt and +27.5 mV at ff_cold, missed. The network now shorts node A across in the sampling phase after a clipped evaluation (design notes, Overload reset in the network), which took the second sample from 149 % to 0.0008 % at tt
+     - recovery closed; common mode open at ff_cold, three attempts recorded
+   * - D2
+     - S1's tracking left 60 dB of SFDR on a 1 MHz sine at ss_cold, and gain
+       eight doubles C1.
+     - serious
+     - S1 is a bootstrapped lvt NMOS (26 Ohm at ss_cold). A 200/400
+       transmission gate reached only 70.5 dB at gain two, because its own
+       junctions on the plate vary with level.
+     - sine bench, row sfdr_sampled (ss_cold, gain eight, at least 75 dB):
+       91.5 dB. ``make sine`` at every corner and gain: design notes,
+       Sampled SFDR on the whole stage.
+     - closed
+   * - D3, D4
+     - vdd reached the middle column through two via3 cuts at 145 to 160 %
+       of the kit's average-current limit, and each output lane joined its
+       trunk through one via2 at 106 %.
+     - serious
+     - Via arrays on every supply and output join (4 or 3 via2 cuts a lane,
+       4 x 4 or 3 x 3 via3 squares a track join), wider trunks.
+     - layout notes, current per cut at ff, 1.98 V, 85 C against the
+       0.48 mA a cut of the kit's technology LEF: 97 uA worst on vdd via3
+       (104 uA with one cut lost), 84 uA on an output via2 (127 uA).
+     - closed
+   * - D5 to D8
+     - The model's comparison cannot catch a wrong OTA, its pins are not the
+       stage's, it runs 43 cycles a second, and it loses a clk glitch.
+     - serious
+     - Taken by the release that makes the model the chip's view of the stage.
+     - model bench at gain four as before: model_agreement 0.0045 mV at tt, 0.0064 mV at worst (ss_cold)
+     - open, later release
+   * - D9
+     - The input pair's gates were contacted at one end only.
+     - minor
+     - Both ends strapped, tied by one met1 line a run of fingers (16 fF more
+       on each input; a line over every finger cost 43 fF and 4 % of the
+       crossover).
+     - LVS and the extracted loop (pm_differential in both configurations).
+     - closed
+   * - D10
+     - S2 measured 905 Ohm at ss_cold against 300 Ohm, S1 2.08 kOhm, S4
+       844 Ohm.
+     - minor
+     - S2 is 110/70 (274 Ohm at ss_cold). The comments beside S1, S2 and S4
+       give their measured resistances (S4 2.13 kOhm at ss_cold, kept: it
+       costs the gain-two margin about 14 deg, which the compensation covers).
+     - design notes, Gain settings and the input switch.
+     - closed
+   * - D11
+     - Stale comments: CMFB capacitors, sense capacitors, the tail and the
+       output-stage current.
+     - minor
+     - Comments and notes give the netlist's values and measured currents
+       (206 fF capacitors, 1066 fF of source gate, 714 uA tail and 445 uA
+       output stage at tt).
+     - reading of the netlists and notes.
+     - closed
+   * - D12
+     - Cascode halves side by side, no dummies on the Miller and CMFB
+       capacitors, unequal output-device edge fingers.
+     - minor
+     - Cascodes interleaved finger by finger, dummy MIM strips at both ends
+       of each stack, drivers and sources in rows of their own. The strip
+       generator and channel router are unchanged.
+     - layout notes; worst p/n coupling difference 1.06 fF.
+     - closed
+   * - D13
+     - The model has no fitted defaults, no committed parameter set and no
+       reset.
+     - minor
+     - Taken by the model release.
+     - none yet
+     - open, later release
+   * - D14
+     - A 10 ns supply step moves the output common mode by 150 mV for three to
+       six samples.
+     - minor
+     - To be stated in the datasheet with the power-down release.
+     - none yet
+     - open, later release
+   * - G1
+     - Two C2 units at gain two would ask +-0.5 V a side in sampling.
+     - serious
+     - C2 is one unit and C3 four at every gain; gain two is two C1 units.
+     - first_sample_other_gains at every corner: -0.015 % at tt and -0.020 % at worst at gain two, -0.039 % and -0.067 % (ss_hot) at gain eight
+     - closed
+   * - G2
+     - A clamp on the CMFB node would shift the output common mode.
+     - serious
+     - No DC path on the node (D1).
+     - common_mode over 30 samples at tt: -9.9 to +17.3 mV (the first drawn
+       release read -10.3 to +20.1 mV).
+     - closed
+   * - G3
+     - CI cannot carry every row at three gains.
+     - serious
+     - Mismatch rows at gains two and eight at tt on 20 samples, the others
+       at every corner without mismatch; ``make sweep`` for the full sweep;
+       the gate netlist only where the logic acts, with stand-in twins of
+       transfer and startup elsewhere (design notes, Gain settings and the
+       input switch).
+     - CI wall time about 55 minutes on 8 cores for the CI run of f863be2 (the spec check alone took 3148 s), against the 30 minutes aimed at; the gate netlist in startup, transfer, gainchange and overload and the 40 accuracy runs at gains two and eight make up most of the growth.
+     - open: CI over 30 minutes
+   * - G4
+     - A flip-flop's clock-to-output puts the change inside the 1.5 ns that
+       phi2 stays high after the falling edge.
+     - minor
+     - ready falls one falling edge before the change and rises four edges
+       after it.
+     - logic bench (0 failures, 0 unknown outputs); gain_change row:
+       +0.00001 % at tt.
+     - closed
+   * - G5
+     - The stock platform loads only the typical Liberty.
+     - minor
+     - The flow script names ss_100C_1v60 and ff_n40C_1v95; 1.98 V is
+       covered by the 5 % derate alone.
+     - flow rows: 0 DRC violations; setup and hold slack 76.76 and 1.058 ns at the slow corner, 78.63 and 0.167 ns at the fast one
+     - closed
+   * - G6
+     - More first-stage current for gain eight's crossover needs larger
+       sinks.
+     - minor
+     - Each Miller capacitor is a fixed 0.81 pF part and a 0.52 pF part that
+       comp8 switches out at gain eight.
+     - loop at gain eight: crossover 41.0 MHz at ss_hot, pm_dm 70.5 deg at
+       worst (ss_cold), in ``signoff sim`` after the compensation commit
+       23f62bd.
+     - closed
+   * - P1, P2, P4 to P8
+     - Power-down current, the reference's start-up device, the model's S1
+       term, glitches, leakage at ff and 85 C, ready under pd, the wake bench.
+     - serious and minor
+     - Taken by the power-down and model release.
+     - none yet
+     - open, later release
+   * - P3
+     - A refresh hold that acts while the stage starts would keep the output
+       sources off.
+     - serious
+     - The hold keys on the first stage's replica current, which the first
+       stage's own loop settles without the CMFB. It fires only during the
+       supply ramp (last at 0.79 us of the 1 us ramp, below 1.3 V) and never
+       after it.
+     - startup at every corner: 4.1 us at tt, 4.9 us at worst (ss_hot), with the gate netlist; startup_mismatch over 10
+       samples: 4.0 to 4.2 us with the stand-in.
+     - closed
