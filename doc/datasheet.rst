@@ -307,6 +307,11 @@ bench then runs the model under Icarus and the extracted stage on the same
 16-level ramp, with a new level every cycle, and reads both at the falling
 clk edges from 400 ns to 1900 ns.
 
+The parameters below are those that the model bench fitted in the run of
+commit 2fe9ab6, before the gain settings. The model bench of the run of
+f863be2 fitted the same parameters on the 26-unit network at gain four,
+and they were not copied here.
+
 The parameters that the model bench fitted in the run of commit 2fe9ab6:
 
 .. list-table::

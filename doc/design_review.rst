@@ -544,7 +544,7 @@ takes is marked so.
        the gate netlist only where the logic acts, with stand-in twins of
        transfer and startup elsewhere (design notes, Gain settings and the
        input switch).
-     - CI wall time about 55 minutes on 8 cores for the CI run of f863be2 (the spec check alone took 3148 s), against the 30 minutes aimed at; the gate netlist in startup, transfer, gainchange and overload and the 40 accuracy runs at gains two and eight make up most of the growth.
+     - CI wall time 56 minutes (3369 s) on 8 cores for the CI run of f863be2, of which the spec check of signoff/docara.toml took 3148 s, against the 30 minutes aimed at. By the per-run CPU figures in the design notes, the gate netlist in startup, transfer, gainchange and overload and the 48 added accuracy runs make up most of the growth; the run itself was not timed bench by bench.
      - open: CI over 30 minutes
    * - G4
      - A flip-flop's clock-to-output puts the change inside the 1.5 ns that
