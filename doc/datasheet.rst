@@ -234,7 +234,7 @@ Plots
 The first three are of the extracted core at tt and gain four, drawn by
 ``make plots`` (doc/plot_datasheet.py, from the transfer, step and loop
 benches) at commit 2c54558, whose netlists and layout are those of the run
-above with the two held-bench repairs of a486b86. The footnote
+above with the held-bench repair of a486b86. The footnote
 of each plot names the commit that drew it. ``make layout-png`` draws the
 layout.
 
