@@ -1139,3 +1139,17 @@ told apart from the tolerance. The loop bench, which is a small-signal
 run, agrees within 0.01 deg, and its sampling-phase loop gain (82.7 dB)
 shows that the operating point with the phases held in sampling finds the
 reset off.
+
+**The held loop bench opened the sampling loop through the overload reset.**
+In the CI run of commit f863be2 the loop bench gave no value at ff_cold at
+gains two and four, which voided the differential and CMFB margins there, and
+printed sampling margins of 89.6 deg at ss_cold and 120 deg at ff_cold with a
+sampling loop gain of -10.4 dB at DC. With the phases held in sampling, the
+reset's clip flag (xnetwork.clipheld) is never refreshed, and at those
+corners its leakage took it high, so the reset shorted node A across and the
+sampling loop was open. The switched stage refreshes the flag in every
+evaluation phase. benches/held.inc now holds it low through 100 MOhm, and
+``signoff sim signoff/docara.toml loop --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0 --at gain=G`` on commit a486b86 gives every margin at every gain
+(the evaluation margins the same as in the CI run to 0.01 deg, the sampling
+loop gain 77 to 87 dB).
