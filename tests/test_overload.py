@@ -1,4 +1,5 @@
-"""Overload bench against the ideal stand-in stage of tests/cases/stub_stage.inc."""
+"""Overload and alternating full-scale benches against the ideal stand-in stage of
+tests/cases/stub_stage.inc."""
 import math
 
 import pytest
@@ -56,3 +57,81 @@ def test_overload_silent_when_run_is_short(tmp_path):
     figures = run_bench("overload", tmp_path, SLOW, edit=edit)
     assert "overload_err_pct" not in figures
     assert "overload_cm_mv" not in figures
+
+
+# alternating full scale
+
+FAST = [".param tau=2n"]
+
+
+def test_alternate_known_stage(tmp_path):
+    # settled pairs give the stand-in's own gain error, and the reset never rises
+    figures = run_bench("alternate", tmp_path, FAST)
+    for pair in (1, 2, 3):
+        assert figures[f"pair{pair}_err_pct"] == pytest.approx(0.5, abs=0.005)
+    assert figures["gain_err_pct"] == pytest.approx(0.5, abs=0.005)
+    assert figures["reset_high_ns"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["reset_peak_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_alternate_gain_sign(tmp_path):
+    figures = run_bench("alternate", tmp_path, FAST + [".param gain_error=-0.007"])
+    assert figures["gain_err_pct"] == pytest.approx(-0.7, abs=0.005)
+
+
+# One plus level moved on inp alone: 1 mV more input moves that pair by 4.02 mV.
+FIRST_PLUS = "561n {high} 660n {high} 661n {low}"
+LAST_PLUS = "961n {high})\nvsrcn"
+
+
+def test_alternate_picks_worst_first_pair(tmp_path):
+    edit = lambda text: text.replace(FIRST_PLUS, "561n {high+1m} 660n {high+1m} 661n {low}")
+    figures = run_bench("alternate", tmp_path, FAST, edit=edit)
+    assert figures["pair1_err_pct"] == pytest.approx(0.5 + 0.402, abs=0.005)
+    assert figures["pair3_err_pct"] == pytest.approx(0.5, abs=0.005)
+    assert figures["gain_err_pct"] == pytest.approx(0.902, abs=0.005)
+
+
+def test_alternate_picks_worst_last_pair(tmp_path):
+    # the last pair is worse and of the other sign, while the first is raised a little
+    def edit(text):
+        text = text.replace(FIRST_PLUS, "561n {high+1m} 660n {high+1m} 661n {low}")
+        return text.replace(LAST_PLUS, "961n {high-4m})\nvsrcn")
+    figures = run_bench("alternate", tmp_path, FAST, edit=edit)
+    assert figures["pair1_err_pct"] == pytest.approx(0.902, abs=0.005)
+    assert figures["pair3_err_pct"] == pytest.approx(0.5 - 1.608, abs=0.005)
+    assert figures["gain_err_pct"] == pytest.approx(-1.108, abs=0.005)
+
+
+def test_alternate_reset_time_above_half_supply(tmp_path):
+    # 5 ns flat at 1.8 V with 0.1 ns edges is above 0.9 V for 5.1 ns
+    figures = run_bench("alternate", tmp_path, FAST + [".param reset_level=1.8 reset_width=5n"])
+    assert figures["reset_high_ns"] == pytest.approx(5.1, abs=0.05)
+    assert figures["reset_peak_mv"] == pytest.approx(1800, abs=1)
+
+
+def test_alternate_reset_below_half_supply(tmp_path):
+    figures = run_bench("alternate", tmp_path, FAST + [".param reset_level=0.8 reset_width=20n"])
+    assert figures["reset_high_ns"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["reset_peak_mv"] == pytest.approx(800, abs=1)
+
+
+def test_alternate_reset_before_first_refresh_is_left_out(tmp_path):
+    figures = run_bench("alternate", tmp_path,
+                        FAST + [".param reset_level=1.8 reset_at=20n reset_width=30n"])
+    assert figures["reset_high_ns"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_alternate_silent_without_reset_node(tmp_path):
+    edit = lambda text: text.replace("xdut.xnetwork.reset", "xdut.xnetwork.nothere")
+    figures = run_bench("alternate", tmp_path, FAST, edit=edit)
+    assert "reset_high_ns" not in figures
+    assert "reset_peak_mv" not in figures
+
+
+def test_alternate_silent_when_run_is_short(tmp_path):
+    # a run that ends before the last pair prints no worst figure
+    edit = lambda text: text.replace("tran 0.2n 1101n", "tran 0.2n 1050n")
+    figures = run_bench("alternate", tmp_path, FAST, edit=edit)
+    assert "pair3_err_pct" not in figures
+    assert "gain_err_pct" not in figures

@@ -86,12 +86,16 @@ rnt nt vss 1k
 .ends stub_vref_amp
 
 
-* plate nodes that the benches preset with .ic
+* plate nodes that the benches preset with .ic, and the overload reset, which stays low
+* unless a test raises it to reset_level for reset_width from reset_at (0.1 ns edges)
+.param reset_level=0 reset_at=500n reset_width=5n
 .subckt stub_network vss
 rc2p c2p vss 1k
 rc2n c2n vss 1k
 rc3p c3p vss 1k
 rc3n c3n vss 1k
+vreset reset vss pwl(0 0 {reset_at} 0 {reset_at+0.1n} {reset_level}
++ {reset_at+0.1n+reset_width} {reset_level} {reset_at+0.2n+reset_width} 0)
 .ends stub_network
 
 bibias vdd ibias i = 20u*tanh((v(vdd) - v(ibias))/50m)
