@@ -73,11 +73,10 @@ vkeepp keepp xnetwork.xs1p.bottom {0.914*vdd}
 rkeepn xnetwork.xs1n.top keepn 100meg
 vkeepn keepn xnetwork.xs1n.bottom {0.914*vdd}
 
-* The overload reset's held clip flag is refreshed in every evaluation phase, low
-* while the outputs are in range. With the phases held in sampling its node floats,
-* and at ss_cold and ff_cold its leakage turned the reset on and opened the sampling
-* loop, so hold it low through 100 MOhm.
-rclipheld xnetwork.clipheld 0 100meg
+* The overload reset's clip latch is written in every evaluation phase, low while the
+* outputs are in range. With the phases held in sampling it keeps whichever state the
+* operating point gives, and a high one shorts node A and opens the sampling loop.
+.nodeset v(xnetwork.clipheld)=0
 
 * These paths also make a second DC state, with node A high enough to starve the
 * input pair and both outputs at vdd. The switched stage leaves it because C3 brings

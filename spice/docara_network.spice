@@ -41,21 +41,21 @@ xs6n c3n va phi2e phi2eb vdd vss docara_switch wn=4 wp=0.42
 * again, and node A keeps an error for two more samples. Node A stores no offset in
 * that one cycle, so the first sample after an overload carries the offset times five.
 
-* range sensors, tripping at 0.93 to 1.01 V between the outputs (ss_cold highest).
-* Settled results are at most 0.5 V apart, where a sensor leaks under 1 nA, and
-* clipped ones at least 1.6 V. Sampling can take the outputs 0.75 V apart, where up
-* to 1 uA (ff_cold) flows into the lower output, which the loop supplies.
+* Range sensors. clip rises with the outputs 0.77 V (ff, 1.62 V, 85 C) to 0.97 V
+* (ss_cold) apart. A settled result is at most 0.5 V apart, where a sensor passes
+* under 40 nA, and a clipped one at least 1.6 V. Sampling can take the outputs up to
+* about 0.82 V apart, which raises clip at the fast and hot corners and passes up to
+* 4.4 uA into the lower output. The loop supplies it, and the latch below ignores it.
 xsensep clipb outp outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsensen clipb outn outp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sensor load, 3.3 uA (ss_hot) to 11 uA (ff_cold) while a sensor conducts
 xsenseload clipb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* clip is taken in evaluation and held on the NAND input over sampling. While the pass
-* gate is off, the held node leaks mostly through its channel towards clip, which is low
-* while the outputs are in range, so an operating point in sampling finds the reset off.
+* clip is followed through evaluation and latched as phi2 falls. The latch is static,
+* because clip can rise in sampling and a dynamic hold leaks towards it when hot.
 xclip clipb vss vss vdd vdd clip sky130_fd_sc_hd__inv_1
-xclipheld clip clipheld phi2 phi2b vdd vss docara_switch wn=0.42 wp=0.42
+xclipheld clip phi2 vss vss vdd vdd clipheld sky130_fd_sc_hd__dlxtp_1
 xresetb clipheld phi1e vss vss vdd vdd resetb sky130_fd_sc_hd__nand2_1
 xresetinv resetb vss vss vdd vdd reset sky130_fd_sc_hd__inv_1
 
