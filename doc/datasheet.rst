@@ -170,8 +170,9 @@ clone of commit f863be2, on the extracted core (docara_core from its layout,
 extracted with capacitance) with the other blocks as netlists, except the
 three phase-margin rows. In that run the loop bench lost its ff_cold runs,
 because the overload reset's held flag floated with the phases held and
-opened the sampling loop; commit a486b86 holds it low in the bench, and the
-phase-margin rows are ``signoff sim signoff/docara.toml loop --corner
+opened the sampling loop; commit a486b86 held it low in the bench (the flag
+is now a static latch, which the bench starts low), and the phase-margin rows
+are ``signoff sim signoff/docara.toml loop --corner
 tt,ss_hot,ss_cold,ff_cold --samples 0 --at gain=G`` on that commit. The
 corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, slow passives), ss_cold
 (1.62 V, -40 C, slow passives) and ff_cold (1.98 V, -40 C, fast passives),
@@ -207,6 +208,8 @@ with one figure at gains two and eight run there at tt only.
    "first sample after ready rises, gain change 4 to 8 and 8 to 2", "within ±0.1 %", "+0.00001 %", "", "", "", "", ""
    "second sample after a rail overload", "within ±0.1 %", "+0.0008 %", "+0.0016 % (ss_hot)", "", "", "", ""
    "output common mode of that sample", "within ±25 mV", "+20.7 mV", "+27.5 mV (ff_cold), missed", "", "", "", ""
+   "gain error, minus and plus full scale in turn, mean ±3 sigma", "within ±1.0 %", "-0.044 %", "-0.151 to +0.021 % (ff, 85 C)", "", "", "", ""
+   "time the overload reset is high with results in range", "0 ns", "0 ns", "0 ns (ff, 85 C, and every corner)", "", "", "", ""
 
 The first rows are the specification's binding rows at gain four, and its
 stretch rows (SFDR on the model, noise). Function, start-up and clock
@@ -219,6 +222,13 @@ noise analysis, so the noise figure is an estimate from two .noise runs with
 the phase lines held, and the sampled charge on the node-A island (error
 budget, Noise). The sampling-phase margin is a design budget, printed only;
 gain two keeps 47.3 deg at ss_cold against 55 deg.
+
+The last two rows are from the alternate bench (minus and plus full scale in
+turn, so that each result follows the opposite one), in ``signoff sim
+signoff/docara.toml alternate`` on commit 9900147: at tt and the other
+corners without mismatch, and on 30 mismatch samples at ff, 1.98 V, 85 C.
+There a normal sampling phase takes the outputs about 0.8 V apart, which
+trips the overload reset's range sensors, and the reset must still stay off.
 
 The select logic's rows, from the same run: 0 failures and 0 unknown outputs
 in its testbench and reset test, 0 DRC violations after routing in the stock

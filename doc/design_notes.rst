@@ -1005,9 +1005,9 @@ sample was 0.12 % off.
 **Attempt 1: reset node A after a clipped evaluation (kept).** Two small
 NMOS sensors, each with its gate on one output and its source on the other,
 pull a node low when the outputs are more than about 0.95 V apart. An
-inverter turns that into clip, a transmission gate on phi2 holds clip over
-the next sampling phase, and a NAND with phi1e drives one switch across node
-A (ap to an). The sensors trip at 0.930 V (tt), 0.939 V (ss_hot), 1.015 V
+inverter turns that into clip, a transmission gate on phi2 held clip over
+the next sampling phase (a static latch since, see the last entry of this
+section), and a NAND with phi1e drives one switch across node A (ap to an). The sensors trip at 0.930 V (tt), 0.939 V (ss_hot), 1.015 V
 (ss_cold) and 0.943 V (ff_cold) between the outputs, from a DC sweep of the
 sensors with their load and an inverter. A settled result is at most 0.5 V
 apart, and clipped outputs are 1.6 V apart or more. In normal operation the
@@ -1148,8 +1148,70 @@ sampling loop gain of -10.4 dB at DC. With the phases held in sampling, the
 reset's clip flag (xnetwork.clipheld) is never refreshed, and at those
 corners its leakage took it high, so the reset shorted node A across and the
 sampling loop was open. The switched stage refreshes the flag in every
-evaluation phase. benches/held.inc now holds it low through 100 MOhm, and
-``signoff sim signoff/docara.toml loop --corner tt,ss_hot,ss_cold,ff_cold
---samples 0 --at gain=G`` on commit a486b86 gives every margin at every gain
-(the evaluation margins the same as in the CI run to 0.01 deg, the sampling
-loop gain 77 to 87 dB).
+evaluation phase. Holding it low through 100 MOhm in benches/held.inc, on
+commit a486b86, gave every margin at every gain in ``signoff sim
+signoff/docara.toml loop --corner tt,ss_hot,ss_cold,ff_cold --samples 0
+--at gain=G`` (the evaluation margins the same as in the CI run to 0.01 deg,
+the sampling loop gain 77 to 87 dB). The flag is now a static latch (next
+entry), which keeps whatever state the operating point gives it, so the held
+bench starts it low with a ``.nodeset``.
+
+**The overload reset fired in normal sampling at ff and 85 C.** After a plus
+full-scale result, a minus full-scale sample takes the outputs about 0.8 V
+apart in sampling, and at fast and hot corners the range sensors raise clip
+there. The flag was held on the NAND input by an lvt pass gate on phi2. Hot,
+the gate's off-state leakage charged the held node up to clip within about
+20 ns, so the reset rose while phi1e was still high and shorted node A while
+it stored the offset. The corners run fast transistors only at -40 C, and the
+accuracy bench has one sample after an opposite full-scale result, so no row
+saw it. The alternate bench (minus and plus full scale in turn, extracted
+core, ``signoff sim signoff/docara.toml alternate --corner ff_cold --samples
+30 --at temp=85``) found the reset above half supply for 101.1 and 86.0 ns
+in 2 of 30 samples on commit 8a303b9, and those two gains read +0.50 and
++0.63 % against -0.11 to +0.10 % for the others. The gain row was met on that
+draw (-0.507 to +0.465 % at mean minus and plus 3 sigma) and reset_in_range
+was missed.
+
+The fix holds clip in a static latch (sky130_fd_sc_hd__dlxtp_1, transparent
+while phi2 is high), so only its value at the end of evaluation reaches the
+reset and whatever clip does in sampling is ignored. The sensors are
+unchanged. A DC sweep of the network with its outputs forced about 0.9 V and
+the phases held in evaluation (a scratch deck with the kit's corner model
+files, not kept in the project) gives the output difference at which clip
+rises, and the current that a sensor passes into the lower output:
+
+================  =========  ==================  ==================
+Condition         clip at    sensor at 0.5 V     sensor at 0.82 V
+================  =========  ==================  ==================
+tt, 1.8 V, 27 C   0.881 V    0.6 nA              2.0 uA
+tt, 1.8 V, 85 C   0.846 V    4.8 nA              2.6 uA
+ss_hot            0.894 V    0.3 nA              0.9 uA
+ss_cold           0.972 V    0.0 nA              0.1 uA
+ff_cold           0.889 V    0.3 nA              3.4 uA
+ff, 1.98 V, 85 C  0.810 V    32 nA               4.4 uA
+ff, 1.62 V, 85 C  0.773 V    23 nA               2.1 uA
+================  =========  ==================  ==================
+
+These trip points are 40 to 50 mV below those of the earlier sweep in
+Attempt 1 above, whose deck was not kept, so the difference was not traced.
+After the fix (commit 9900147, extracted core) the alternate bench gives:
+
+==========================  ===================  ==============  ============
+Run                         Gain error           Reset high      Reset peak
+==========================  ===================  ==============  ============
+ff_cold, 85 C, 30 samples   -0.151 to +0.021 %   0 ns in each    4.3 mV
+tt                          -0.044 %             0 ns            1.2 mV
+ss_hot                      -0.062 %             0 ns            0.9 mV
+ss_cold                     -0.034 %             0 ns            1.0 mV
+ff_cold                     -0.035 %             0 ns            1.4 mV
+ff, 1.62 V, 85 C            -0.100 %             0 ns            1.4 mV
+tt, 85 C                    -0.063 %             0 ns            1.2 mV
+==========================  ===================  ==============  ============
+
+The gain error is the worst of three pairs, at mean minus and plus 3 sigma
+for the 30 samples. The tt figure is the same as before the fix to 0.0001 %.
+The overload bench (``--samples 0``) still resets node A after a clipped
+evaluation: its second sample reads +0.0008 % at tt, +0.0016 % at ss_hot,
++0.0013 % at ss_cold and +0.0002 % at ff_cold, and its common mode +20.5,
++10.2, -7.0 and +26.9 mV. The loop bench gives the margins of commit a486b86
+at every corner and gain, with 77 to 87 dB of sampling loop gain.

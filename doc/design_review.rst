@@ -523,6 +523,13 @@ takes is marked so.
      - To be stated in the datasheet with the power-down release.
      - none yet
      - open, later release
+   * - D15
+     - At ff and 85 C, normal full-scale sampling leaked clip onto the
+       reset's held flag, shorting node A.
+     - serious
+     - clip held in a static latch.
+     - alternate bench at ff, 85 C (commit 9900147): reset 0 ns, 30 samples.
+     - closed
    * - G1
      - Two C2 units at gain two would ask +-0.5 V a side in sampling.
      - serious

@@ -101,9 +101,10 @@ commit f863be2, on the extracted core (docara_core from its layout, with
 capacitance) and the other blocks from their netlists, except the three
 phase-margin rows. In that run the loop bench lost its ff_cold runs, because
 the overload reset's held flag floated with the phases held and opened the
-sampling loop; commit a486b86 holds it low in the bench, and the phase-margin
-rows here are `signoff sim signoff/docara.toml loop --corner
-tt,ss_hot,ss_cold,ff_cold --samples 0 --at gain=G` on that commit (the
+sampling loop; commit a486b86 held it low in the bench (the flag is now a
+static latch, which the bench starts low), and the phase-margin rows here
+are `signoff sim signoff/docara.toml loop --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0 --at gain=G` on that commit (the
 evaluation margins at the other corners are the same as in the CI run to
 0.01 deg). tt is 1.8 V and 27 C, worst is the worst of tt, ss_hot, ss_cold
 and ff_cold, and a mismatch row gives mean minus and plus 3 sigma over its
@@ -137,6 +138,14 @@ model/docara.sv at gain four with the extracted stage.
 | first sample after ready rises, gain change 4 to 8 and 8 to 2 | within ±0.1 % | +0.00001 % |  |  |  |  |  |
 | second sample after a rail overload | within ±0.1 % | +0.0008 % | +0.0016 % (ss_hot) |  |  |  |  |
 | output common mode of that sample | within ±25 mV | +20.7 mV | +27.5 mV (ff_cold), missed |  |  |  |  |
+| gain error, minus and plus full scale in turn, mean ±3 sigma | within ±1.0 % | -0.044 % | -0.151 to +0.021 % (ff, 85 C) |  |  |  |  |
+| time the overload reset is high with results in range | 0 ns | 0 ns | 0 ns (ff, 85 C, and every corner) |  |  |  |  |
+
+The last two rows are from the alternate bench, which feeds minus and plus
+full scale in turn so that each result follows the opposite one, in
+`signoff sim signoff/docara.toml alternate` on commit 9900147: at tt and the
+other corners without mismatch, and on 30 mismatch samples at ff, 1.98 V,
+85 C, where the overload reset's range sensors trip lowest.
 
 That CI run did not sign off signoff/docara.toml: the four phase-margin rows
 had no value at ff_cold for the reason above, and the output common mode
