@@ -38,8 +38,9 @@ Pins
        gain four), 0.9 V common mode, from a 100 Ohm source
    * - outp, outn
      - output
-     - differential output, 1 Vpp full scale, 0.9 V common mode, 1 pF
-       converter load on each
+     - differential output, 1 Vpp full scale, 0.9 V common mode, the
+       converter's 1 pF sampling capacitor on each, connected no earlier than
+       1 ns after the rising clk edge
    * - clk
      - input
      - 10 MHz clock, low for sampling and high for evaluation
@@ -93,6 +94,12 @@ to phi2 (2.30 ns at ff_cold to 3.95 ns at ss_cold) comes out of the 40 ns.
 The delays after the edges are from the network block bench of the model bench
 (the clock generator with the switches as load), the delay to phi2 from the
 step bench, both in the run of the performance table.
+
+The converter may connect its sampling capacitor to outp and outn from 1 ns
+after the rising clk edge at the pin, once phi1e has fallen at every corner,
+until the falling edge. A capacitor connected with the rising edge itself
+draws its charge while S5 still ties C3 to node A, node A keeps that error,
+and the result fails.
 
 After power-up the stage needs 100 clk cycles (10 us at 10 MHz) before its
 output can be used. The start-up rows measure 4.8 us at worst from the start
@@ -185,7 +192,7 @@ with one figure at gains two and eight run there at tt only.
 .. csv-table::
    :header: "Row", "Limit", "Gain 4, tt", "Gain 4, worst", "Gain 2, tt", "Gain 2, worst", "Gain 8, tt", "Gain 8, worst"
 
-   "settling, 40 ns after the rising clk edge", "at most 0.1 %", "+0.0079 %", "+0.0132 % (ss_hot)", "+0.0083 %", "+0.0109 % (ss_hot)", "+0.0011 %", "+0.0687 % (ss_hot)"
+   "settling, 40 ns after the rising clk edge, share of the 1 V step", "at most 0.1 %", "+0.0079 %", "+0.0132 % (ss_hot)", "+0.0083 %", "+0.0109 % (ss_hot)", "+0.0011 %", "+0.0687 % (ss_hot)"
    "gain error, mean ±3 sigma", "within ±1.0 %", "-0.078 to +0.100 %", "-0.079 to +0.101 % (ff_cold)", "-0.090 to +0.114 %", "", "-0.071 to +0.089 %", ""
    "phase margin, differential loop", "at least 60 deg", "77.0 deg", "71.3 deg (ss_cold)", "71.2 deg", "62.8 deg (ss_cold)", "77.8 deg", "70.5 deg (ss_cold)"
    "phase margin, CMFB loop", "at least 50 deg", "86.9 deg", "81.9 deg (ss_cold)", "86.2 deg", "81.0 deg (ss_cold)", "81.8 deg", "75.4 deg (ss_cold)"
@@ -258,7 +265,7 @@ between 0.002 and 0.023 mV, the gain error of -0.0021 % and a small offset.
 
 A 1 Vpp output step with the evaluation phase stretched. Before the step the
 output shows the sampling excursion. The output slews for about 6 ns after
-phi2 rises and is within 0.0063 % of its final value 40 ns after the rising
+phi2 rises and is within 0.0063 % of the 1 V step 40 ns after the rising
 clk edge.
 
 .. image:: datasheet_loop.png

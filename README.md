@@ -80,6 +80,12 @@ fall 0.41 to 0.92 ns before phi1 and phi2, so S5 freezes node A before S1 and
 S3 open, and S6 samples the output before S4 breaks the loop. An input must
 be steady from the falling clk edge to the rising one.
 
+The converter may connect its sampling capacitor to outp and outn from 1 ns
+after the rising clk edge at the pin, once phi1e has fallen at every corner,
+until the falling edge. A capacitor connected with the rising edge itself
+draws its charge while S5 still ties C3 to node A, node A keeps that error,
+and the result fails.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -87,7 +93,7 @@ be steady from the falling clk edge to the rising one.
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
 | inp, inn | input | differential input, 1 Vpp over the gain at full scale, 0.9 V common mode |
-| outp, outn | output | differential output, 1 Vpp, 0.9 V common mode, 1 pF load each |
+| outp, outn | output | differential output, 1 Vpp full scale, 0.9 V common mode, the converter's 1 pF sampling capacitor on each, connected no earlier than 1 ns after the rising clk edge |
 | clk | input | 10 MHz clock, low for sampling and high for evaluation |
 | ibias | input | 20 uA reference current into the pin |
 | rst_n | input | reset, active low, released on a falling clk edge |
@@ -115,7 +121,7 @@ model/docara.sv at gain four with the extracted stage.
 
 | Row | Limit | Gain 4, tt | Gain 4, worst | Gain 2, tt | Gain 2, worst | Gain 8, tt | Gain 8, worst |
 |---|---|---|---|---|---|---|---|
-| settling, 40 ns after the rising clk edge | at most 0.1 % | +0.0079 % | +0.0132 % (ss_hot) | +0.0083 % | +0.0109 % (ss_hot) | +0.0011 % | +0.0687 % (ss_hot) |
+| settling, 40 ns after the rising clk edge, share of the 1 V step | at most 0.1 % | +0.0079 % | +0.0132 % (ss_hot) | +0.0083 % | +0.0109 % (ss_hot) | +0.0011 % | +0.0687 % (ss_hot) |
 | gain error, mean ±3 sigma | within ±1.0 % | -0.078 to +0.100 % | -0.079 to +0.101 % (ff_cold) | -0.090 to +0.114 % |  | -0.071 to +0.089 % |  |
 | phase margin, differential loop | at least 60 deg | 77.0 deg | 71.3 deg (ss_cold) | 71.2 deg | 62.8 deg (ss_cold) | 77.8 deg | 70.5 deg (ss_cold) |
 | phase margin, CMFB loop | at least 50 deg | 86.9 deg | 81.9 deg (ss_cold) | 86.2 deg | 81.0 deg (ss_cold) | 81.8 deg | 75.4 deg (ss_cold) |
