@@ -1213,5 +1213,9 @@ for the 30 samples. The tt figure is the same as before the fix to 0.0001 %.
 The overload bench (``--samples 0``) still resets node A after a clipped
 evaluation: its second sample reads +0.0008 % at tt, +0.0016 % at ss_hot,
 +0.0013 % at ss_cold and +0.0002 % at ff_cold, and its common mode +20.5,
-+10.2, -7.0 and +26.9 mV. The loop bench gives the margins of commit a486b86
++10.2, -7.0 and +26.9 mV. At ff, 1.98 V, 85 C (``--corner ff_cold --at
+temp=85``, once) the second sample reads +0.0003 % and its common mode
++48.1 mV, the same on commit 8a303b9 before the fix, so the latch does not
+move it. That crossing is listed with the overload_common_mode row in
+signoff/pending. The loop bench gives the margins of commit a486b86
 at every corner and gain, with 77 to 87 dB of sampling loop gain.
