@@ -7,6 +7,10 @@ vsupply vdd 0 {vdd}
 vgainvalue gainvalue 0 {gain}
 .param reset_release=100n
 
+* The common-mode gain moves the held output by a few uV over the 100 mV step. At the
+* default reltol the two held levels carry errors of about 1 uV each, so tighten it.
+.option reltol=1e-4
+
 * cycle c samples what is applied at 100(c-1)+60 ns
 *   cycles  0-5   zero, 0.9 V common mode        offset at 600 ns
 *   cycles  6-9   minus full scale               held at 1000 ns

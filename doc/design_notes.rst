@@ -486,6 +486,23 @@ on this state, because vcm stays above its threshold. The whole-stage benches
 now give the solver a nodeset near the working state of the reference. A supply
 ramp from zero (startup bench) does not reach that solution.
 
+**The sampled CMRR was read below the solver's resolution.** The CI run of
+commit d0eb946 missed cmrr_other_gains at gain two: 38.6 dB at mean minus
+3 sigma of 20 samples at tt, against 50 dB, while every sample read 77.9 dB
+or more. Sample 5 read 174.0 dB, from two held levels 0.4 nV apart, and that
+one value widened sigma. On the commit before the overload latch the same
+sample read 138.0 dB. A common-mode gain of 1e-5 moves the held output by
+1 uV over the 100 mV step, and at the default reltol of 1e-3 each held level
+carries an error of about that size, so the figure above about 105 dB at gain
+two was solver noise. Rerun on samples 1 to 5 at gain two (``signoff sim
+signoff/docara.toml accuracy --corner tt --samples 5 --at gain=2``, commit
+d0eb946 with an option line added to the deck), sample 5 reads 99.0 dB at
+reltol=1e-5 and 99.0 dB at reltol=1e-4, and the other four agree between the
+two within 0.3 dB, where the default reltol was off by up to 2 dB on them.
+A tighter vntol alone (1e-8) left sample 5 at 142.4 dB. The accuracy bench
+now runs at reltol=1e-4, which about doubles its CPU time (135 s against
+about 70 s a run at tt).
+
 Model
 -----
 
