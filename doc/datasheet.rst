@@ -232,7 +232,7 @@ gain two keeps 47.3 deg at ss_cold against 55 deg.
 
 The last two rows are from the alternate bench (minus and plus full scale in
 turn, so that each result follows the opposite one), in ``signoff sim
-signoff/docara.toml alternate`` on commit 9900147: at tt and the other
+signoff/docara.toml alternate`` on commit 9900147, extracted core: at tt and the other
 corners without mismatch, and on 30 mismatch samples at ff, 1.98 V, 85 C.
 There a normal sampling phase takes the outputs about 0.8 V apart, which
 trips the overload reset's range sensors, and the reset must still stay off.

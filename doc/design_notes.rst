@@ -1024,7 +1024,8 @@ NMOS sensors, each with its gate on one output and its source on the other,
 pull a node low when the outputs are more than about 0.95 V apart. An
 inverter turns that into clip, a transmission gate on phi2 held clip over
 the next sampling phase (a static latch since, see the last entry of this
-section), and a NAND with phi1e drives one switch across node A (ap to an). The sensors trip at 0.930 V (tt), 0.939 V (ss_hot), 1.015 V
+section), and a NAND with phi1e drives one switch across node A (ap to an).
+The sensors trip at 0.930 V (tt), 0.939 V (ss_hot), 1.015 V
 (ss_cold) and 0.943 V (ff_cold) between the outputs, from a DC sweep of the
 sensors with their load and an inverter. A settled result is at most 0.5 V
 apart, and clipped outputs are 1.6 V apart or more. In normal operation the
@@ -1177,8 +1178,8 @@ bench starts it low with a ``.nodeset``.
 full-scale result, a minus full-scale sample takes the outputs about 0.8 V
 apart in sampling, and at fast and hot corners the range sensors raise clip
 there. The flag was held on the NAND input by an lvt pass gate on phi2. Hot,
-the gate's off-state leakage charged the held node up to clip within about
-20 ns, so the reset rose while phi1e was still high and shorted node A while
+the gate's off-state leakage charged the held node up to clip (the time it
+took was not measured here), so the reset rose while phi1e was still high and shorted node A while
 it stored the offset. The corners run fast transistors only at -40 C, and the
 accuracy bench has one sample after an opposite full-scale result, so no row
 saw it. The alternate bench (minus and plus full scale in turn, extracted

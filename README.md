@@ -149,7 +149,7 @@ model/docara.sv at gain four with the extracted stage.
 
 The last two rows are from the alternate bench, which feeds minus and plus
 full scale in turn so that each result follows the opposite one, in
-`signoff sim signoff/docara.toml alternate` on commit 9900147: at tt and the
+`signoff sim signoff/docara.toml alternate` on commit 9900147, extracted core: at tt and the
 other corners without mismatch, and on 30 mismatch samples at ff, 1.98 V,
 85 C, where the overload reset's range sensors trip lowest.
 
