@@ -8,8 +8,9 @@ vgainvalue gainvalue 0 {gain}
 .param reset_release=100n
 
 * The common-mode gain moves the held output by a few uV over the 100 mV step. At the
-* default reltol the two held levels carry errors of about 1 uV each, so tighten it.
-.option reltol=1e-4
+* default reltol the two held levels carry errors of about 1 uV each, so tighten it;
+* 3e-4 reads the mismatch samples as 1e-4 does (design notes, Benches).
+.option reltol=3e-4
 
 * cycle c samples what is applied at 100(c-1)+60 ns
 *   cycles  0-5   zero, 0.9 V common mode        offset at 600 ns
@@ -44,7 +45,8 @@ set gain_set = $&gain_op
 alterparam cmfb_settled = $&vbp_op
 reset
 save v(vdd) v(outp) v(outn)
-tran 0.2n 3101n
+* the time step follows the truncation error, up to 1 ns on the held levels
+tran 0.2n 3101n 0 1n
 let vdiff = v(outp) - v(outn)
 
 meas tran vout_zero find vdiff at=600n

@@ -30,7 +30,8 @@ set gain_set = $&gain_op
 alterparam cmfb_settled = $&vbp_op
 reset
 save v(vdd) v(outp) v(outn)
-tran 100n 3u 0 0.1n
+* the time step follows the truncation error, up to 1 ns between the clock edges
+tran 100n 3u 0 1n
 
 * one point a falling clk edge; points 11 to 30 span two ripple periods once the ripple has run a cycle
 linearize v(vdd) v(outp) v(outn)

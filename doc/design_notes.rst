@@ -500,8 +500,48 @@ d0eb946 with an option line added to the deck), sample 5 reads 99.0 dB at
 reltol=1e-5 and 99.0 dB at reltol=1e-4, and the other four agree between the
 two within 0.3 dB, where the default reltol was off by up to 2 dB on them.
 A tighter vntol alone (1e-8) left sample 5 at 142.4 dB. The accuracy bench
-now runs at reltol=1e-4, which about doubles its CPU time (135 s against
-about 70 s a run at tt).
+then ran at reltol=1e-4, which about doubled its CPU time (135 s against
+about 70 s a run at tt); the next note gives the setting it runs at now.
+
+**CI ran past its two hours.** The whole CI run of commit 22ba73a took 100
+minutes on the 8 cores here, and the project's CI stopped the same commit at
+its 120-minute limit. The spec check's runs took 37,400 s of ngspice time
+between them, read from the run folders' time stamps with eight runs at once:
+19,650 s in the 142 runs of the accuracy bench, at reltol=1e-4 and a 0.2 ns
+maximum step, and 2,170 s in the 10 runs of the psrr bench at a 0.1 ns
+maximum step. Between clock edges the outputs are flat, so the step limit,
+not the truncation error, set most of the 27,000 time points of an accuracy
+run. Both benches now let the truncation error set the step, up to 1 ns, and
+the accuracy bench runs at reltol=3e-4. ``signoff sim signoff/docara.toml
+accuracy --corner tt --samples 30`` on the extracted core reads the locked
+rows' statistics as the CI run of 22ba73a did:
+
+================================  ==============  ==============
+mean -/+ 3 sigma at tt            22ba73a         now
+================================  ==============  ==============
+cmrr_db, gain four, 30 samples    65.45 dB        65.76 dB
+cmrr_db, gain two, 20 samples     68.93 dB        68.88 dB
+offset_mv, gain four              -0.113/0.125    -0.113/0.125
+gain_err_pct, gain four           -0.073/0.096    -0.073/0.096
+first_sample_err_pct, gain four   -0.025/-0.019   -0.025/-0.019
+out_cm_err_mv, gain four          -9.52/17.59     -9.52/17.56
+================================  ==============  ==============
+
+Sample 5 at gain two, the one of the note above, reads 98.67 dB against
+99.03 dB, and sample 8 of the psrr bench at tt 74.85 dB against 74.76 dB; both
+were rerun from the CI run's own decks with only the option and the step
+changed. An accuracy run at tt took about 80 s with six at once, against about
+140 s with eight at once in the CI run, and the psrr sample 55 s against 218 s.
+The ideal stand-in of the bench tests (tests/cases/stub_stage.inc) sampled its
+input through a 1 ohm switch onto 1 pF, a 1 ps node. At the 1 ns step its held
+level came out 0.8 mV off, and the first-sample residue read 2.2 times its
+known answer of -0.27 %, which the 0.2 ns step had read. Its switch is now
+1 kOhm (1 ns), and the known answers hold at both steps. The gain-change
+bench's one run of about 20 minutes, which started last and ran alone for its
+final 15 minutes, now stands first among the project's rows.
+Tried and left out: a 1 ns step in the overload bench cut a fifth of its
+time and moved the pending overload common mode by 0.6 mV at ff_cold; a 2 ns
+step in transfer and startup cut about 15 %.
 
 Model
 -----

@@ -39,8 +39,9 @@ bphi2eb phi2eb vss v = v(vdd) - v(phi2e)
 bphi1b phi1b vss v = v(vdd) - v(phi1)
 bphi1eb phi1eb vss v = v(vdd)*(1 - hi(v(half)-v(clkfs))*hi(v(half)-v(clk01)))
 
-* input sampled while phi1 is high, output driven only while phi2 is high
-.model ideal_switch sw vt=0 vh=0 ron=1 roff=1e12
+* input sampled while phi1 is high, output driven only while phi2 is high; 1 kOhm onto
+* 1 pF is a 1 ns node, which the benches' 1 ns maximum step follows
+.model ideal_switch sw vt=0 vh=0 ron=1k roff=1e12
 bvin vin vss v = v(inp) - v(inn)
 bvcm vcmin vss v = (v(inp) + v(inn))/2
 ssample vin held phi1 half ideal_switch
