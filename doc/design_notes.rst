@@ -538,7 +538,9 @@ level came out 0.8 mV off, and the first-sample residue read 2.2 times its
 known answer of -0.27 %, which the 0.2 ns step had read. Its switch is now
 1 kOhm (1 ns), and the known answers hold at both steps. The gain-change
 bench's one run of about 20 minutes, which started last and ran alone for its
-final 15 minutes, now stands first among the project's rows.
+final 15 minutes, now stands first among the project's rows. The whole CI
+run of commit 4a04873 took 62 minutes, and its runs 25,929 s of ngspice time
+(accuracy 11,367 s, psrr 484 s).
 Tried and left out: a 1 ns step in the overload bench cut a fifth of its
 time and moved the pending overload common mode by 0.6 mV at ff_cold; a 2 ns
 step in transfer and startup cut about 15 %.

@@ -551,7 +551,7 @@ takes is marked so.
        the gate netlist only where the logic acts, with stand-in twins of
        transfer and startup elsewhere (design notes, Gain settings and the
        input switch).
-     - CI wall time 56 minutes (3369 s) on 8 cores for the CI run of f863be2, of which the spec check of signoff/docara.toml took 3148 s, against the 30 minutes aimed at. By the per-run CPU figures in the design notes, the gate netlist in startup, transfer, gainchange and overload and the 48 added accuracy runs make up most of the growth; the run itself was not timed bench by bench.
+     - CI wall time 62 minutes on 8 cores for the CI run of 4a04873, of which the spec check of signoff/docara.toml took 3409 s, against the 30 minutes aimed at (100 minutes for 22ba73a; design notes, Benches). By that run's folders' time stamps, with eight runs at once, the accuracy bench's 142 runs took 11,367 s of 25,929 s of ngspice time, startup 3,849 s, transfer 2,366 s and overload 1,860 s, the last three with the gate netlist.
      - open: CI over 30 minutes
    * - G4
      - A flip-flop's clock-to-output puts the change inside the 1.5 ns that

@@ -103,69 +103,63 @@ and the result fails.
 ## Results
 
 The figures are from the `signoff run` that `.ci/run` made on a clean clone of
-commit f863be2, on the extracted core (docara_core from its layout, with
-capacitance) and the other blocks from their netlists, except the three
-phase-margin rows. In that run the loop bench lost its ff_cold runs, because
-the overload reset's held flag floated with the phases held and opened the
-sampling loop; commit a486b86 held it low in the bench (the flag is now a
-static latch, which the bench starts low), and the phase-margin rows here
-are `signoff sim signoff/docara.toml loop --corner tt,ss_hot,ss_cold,ff_cold
---samples 0 --at gain=G` on that commit (the
-evaluation margins at the other corners are the same as in the CI run to
-0.01 deg). tt is 1.8 V and 27 C, worst is the worst of tt, ss_hot, ss_cold
-and ff_cold, and a mismatch row gives mean minus and plus 3 sigma over its
-fixed seeds (20 samples a corner for gain error, 30 at tt for offset, CMRR
-and the common mode, 20 at tt at gains two and eight). Rows with one figure
-at gains two and eight run there at tt only. The model rows compare
-model/docara.sv at gain four with the extracted stage.
+commit 4a04873, on the extracted core (docara_core from its layout, with
+capacitance) and the other blocks from their netlists. tt is 1.8 V and 27 C,
+worst is the worst of tt, ss_hot, ss_cold and ff_cold, and a mismatch row
+gives mean minus and plus 3 sigma over its fixed seeds (20 samples a corner
+for gain error, 30 at tt for offset, CMRR and the common mode, 20 at tt at
+gains two and eight). Rows with one figure at gains two and eight run there
+at tt only. The model rows compare model/docara.sv at gain four with the
+extracted stage.
 
 | Row | Limit | Gain 4, tt | Gain 4, worst | Gain 2, tt | Gain 2, worst | Gain 8, tt | Gain 8, worst |
 |---|---|---|---|---|---|---|---|
 | settling, 40 ns after the rising clk edge, share of the 1 V step | at most 0.1 % | +0.0079 % | +0.0132 % (ss_hot) | +0.0083 % | +0.0109 % (ss_hot) | +0.0011 % | +0.0687 % (ss_hot) |
-| gain error, mean ±3 sigma | within ±1.0 % | -0.078 to +0.100 % | -0.079 to +0.101 % (ff_cold) | -0.090 to +0.114 % |  | -0.071 to +0.089 % |  |
+| gain error, mean ±3 sigma | within ±1.0 % | -0.078 to +0.099 % | -0.079 to +0.100 % (ff_cold) | -0.091 to +0.113 % |  | -0.072 to +0.089 % |  |
 | phase margin, differential loop | at least 60 deg | 77.0 deg | 71.3 deg (ss_cold) | 71.2 deg | 62.8 deg (ss_cold) | 77.8 deg | 70.5 deg (ss_cold) |
 | phase margin, CMFB loop | at least 50 deg | 86.9 deg | 81.9 deg (ss_cold) | 86.2 deg | 81.0 deg (ss_cold) | 81.8 deg | 75.4 deg (ss_cold) |
-| offset referred to the input, mean ±3 sigma | within ±3 mV | -0.114 to +0.126 mV |  | -0.254 to +0.290 mV |  | -0.062 to +0.071 mV |  |
-| sampled CMRR, mean −3 sigma | at least 50 dB | 73.7 dB |  | 57.3 dB |  | 71.6 dB |  |
+| offset referred to the input, mean ±3 sigma | within ±3 mV | -0.113 to +0.125 mV |  | -0.253 to +0.288 mV |  | -0.061 to +0.070 mV |  |
+| sampled CMRR, mean −3 sigma | at least 50 dB | 65.8 dB |  | 68.9 dB |  | 68.4 dB |  |
 | power at tt | at most 5.4 mW | 4.36 mW |  | 4.36 mW |  | 4.36 mW |  |
-| model against transistors, 16-level ramp | at most 2 mV | 0.0045 mV | 0.0064 mV (ss_cold) |  |  |  |  |
+| model against transistors, 16-level ramp | at most 2 mV | 0.0043 mV | 0.0061 mV (ss_hot, ss_cold) |  |  |  |  |
 | SFDR on the model (stretch) | at least 66 dB | 107.9 dB | 96.1 dB (ss_hot) |  |  |  |  |
 | input-referred noise (stretch, estimate) | at most 150 uV | 236 uV, missed | 254 uV (ss_hot), missed |  |  |  |  |
-| function, gain against the setting | within ±1.0 % | -0.0005 % | -0.0005 % (ff_cold) | +0.0001 % | -0.0007 % (ss_cold) | -0.0008 % | -0.0008 % (ss_hot) |
+| function, gain against the setting | within ±1.0 % | -0.00004 % | -0.0010 % (ss_cold) | -0.0002 % | -0.0005 % (ss_cold) | -0.0008 % | -0.0008 % (tt) |
 | start-up after a supply ramp | at most 10 us | 4.1 us | 4.9 us (ss_hot) |  |  |  |  |
-| clock non-overlap | at least 1.5 ns | 1.86 ns | 1.61 ns (ff_cold) |  |  |  |  |
-| first sample after a full-scale jump | within ±0.1 % | -0.022 % | -0.031 % (ss_hot) | -0.015 % | -0.020 % (ss_hot) | -0.039 % | -0.067 % (ss_hot) |
-| output common mode, 30 samples at tt | within ±25 mV | -9.9 to +17.3 mV |  |  |  |  |  |
-| output common mode at each corner | within ±25 mV | +1.4 mV | -4.8 mV (ss_cold) | +1.4 mV | -4.7 mV (ss_cold) | +1.6 mV | -5.1 mV (ss_cold) |
+| clock non-overlap | at least 1.5 ns | 1.86 ns | 1.60 ns (ff_cold) |  |  |  |  |
+| first sample after a full-scale jump | within ±0.1 % | -0.022 % | -0.031 % (ss_hot) | -0.014 % | -0.021 % (ss_hot) | -0.038 % | -0.067 % (ss_hot) |
+| output common mode, 30 samples at tt | within ±25 mV | -9.5 to +17.6 mV |  |  |  |  |  |
+| output common mode at each corner | within ±25 mV | +1.9 mV | -4.9 mV (ss_cold) | +1.9 mV | -4.9 mV (ss_cold) | +2.0 mV | -5.2 mV (ss_cold) |
 | reference loop phase margin | at least 60 deg | 72.0 deg | 65.3 deg (ss_cold) |  |  |  |  |
 | start-up, 10 mismatch samples at tt (stand-in logic) | at most 10 us | 4.0 to 4.2 us |  |  |  |  |  |
-| supply rejection, 1 MHz, worst of 10 samples (stretch) | at least 60 dB | 74.3 dB |  |  |  |  |  |
-| SFDR of the sampled 1.09 MHz sine (project row at ss_cold) | at least 75 dB |  |  |  |  |  | 91.5 dB (ss_cold) |
+| supply rejection, 1 MHz, worst of 10 samples (stretch) | at least 60 dB | 74.9 dB |  |  |  |  |  |
+| SFDR of the sampled 1.09 MHz sine (project row at ss_cold) | at least 75 dB |  |  |  |  |  | 94.6 dB (ss_cold) |
 | first sample after ready rises, gain change 4 to 8 and 8 to 2 | within ±0.1 % | +0.00001 % |  |  |  |  |  |
 | second sample after a rail overload | within ±0.1 % | +0.0008 % | +0.0016 % (ss_hot) |  |  |  |  |
-| output common mode of that sample | within ±25 mV | +20.7 mV | +27.5 mV (ff_cold), missed |  |  |  |  |
+| output common mode of that sample | within ±25 mV | +20.5 mV | +26.9 mV (ff_cold), missed |  |  |  |  |
 | gain error, minus and plus full scale in turn, mean ±3 sigma | within ±1.0 % | -0.044 % | -0.151 to +0.021 % (ff, 85 C) |  |  |  |  |
 | time the overload reset is high with results in range | 0 ns | 0 ns | 0 ns (ff, 85 C, and every corner) |  |  |  |  |
 
 The last two rows are from the alternate bench, which feeds minus and plus
-full scale in turn so that each result follows the opposite one, in
-`signoff sim signoff/docara.toml alternate` on commit 9900147, extracted core: at tt and the
-other corners without mismatch, and on 30 mismatch samples at ff, 1.98 V,
-85 C, where the overload reset's range sensors trip lowest.
+full scale in turn so that each result follows the opposite one: in that CI
+run on 30 mismatch samples at ff, 1.98 V, 85 C, where the overload reset's
+range sensors trip lowest, and at every corner without mismatch for the
+reset. The gain at tt, -0.044 %, is from `signoff sim signoff/docara.toml
+alternate` on commit 9900147 (extracted core, no mismatch).
 
-That CI run did not sign off signoff/docara.toml: the four phase-margin rows
-had no value at ff_cold for the reason above, and the output common mode
-after an overload missed at ff_cold (+27.5 mV against ±25 mV), which stands
-in signoff/pending with the three attempts at it. Every other row held. Noise (stretch) is missed and
-the sampling-phase margin at gain two and ss_cold (47.3 deg) is under its
-55 deg design budget; both are printed and gate nothing. The select logic's
-rows ran once: 0 failures and 0 unknown outputs in its testbench and reset
-test, 0 DRC violations after routing, and worst slack with a 5 % derate of
-76.76 ns setup and 1.058 ns hold at ss, 100 C, 1.60 V and 78.63 ns setup and
-0.167 ns hold at ff, -40 C, 1.95 V. The drawn core passes its own
-configuration, signoff/docara_core.toml, with SIGNOFF PASS (DRC clean in the
-kit's KLayout deck and in Magic, LVS matched, the differential phase margin
-71.3 deg at worst, ss_cold). doc/layout.rst describes the drawing, and the
+That CI run ended SIGNOFF OPEN for signoff/docara.toml, with every row held
+but one: the output common mode after an overload at ff_cold (+26.9 mV
+against ±25 mV), which stands in signoff/pending with the three attempts at
+it. Noise (stretch) is missed and the sampling-phase margin at gain two and
+ss_cold (47.3 deg) is under its 55 deg design budget; both are printed and
+gate nothing. The select logic's rows ran once: 0 failures and 0 unknown
+outputs in its testbench and reset test, 0 DRC violations after routing, and
+worst slack with a 5 % derate of 76.76 ns setup and 1.058 ns hold at ss,
+100 C, 1.60 V and 78.63 ns setup and 0.167 ns hold at ff, -40 C, 1.95 V. The
+drawn core passes its own configuration, signoff/docara_core.toml, with
+SIGNOFF PASS (DRC clean in the kit's KLayout deck and in Magic, LVS matched,
+the differential phase margin 71.3 deg at worst, ss_cold). The whole CI run
+took 62 minutes on 8 cores. doc/layout.rst describes the drawing, and the
 design notes give the figures of each design step.
 
 ## The model
