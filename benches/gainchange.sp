@@ -1,6 +1,10 @@
 Docara gain change: the first sample after ready rises, from four to eight and from eight to two
 .include benches/stage.inc
 .include spice/docara_ctrl.spice
+
+* KLU ran these whole-stage decks in a half to four fifths of the sparse solver's time,
+* most where the select logic's gate netlist is in (design notes, Benches)
+.option klu
 vsupply vdd 0 {vdd}
 .param reset_release=100n
 

@@ -3,6 +3,10 @@ Docara overload: one input at a rail for five cycles, then an in-range level
 .include benches/stage.inc
 .include benches/setting.inc
 .include spice/docara_ctrl.spice
+
+* KLU ran these whole-stage decks in a half to four fifths of the sparse solver's time,
+* most where the select logic's gate netlist is in (design notes, Benches)
+.option klu
 vsupply vdd 0 {vdd}
 .param reset_release=100n
 

@@ -1,4 +1,9 @@
 * Docara start-up testbench: supply ramp, clock, reset and the start-up measure
+
+* KLU ran these whole-stage decks in a half to four fifths of the sparse solver's time,
+* most where the select logic's gate netlist is in (design notes, Benches)
+.option klu
+
 * 1 us supply ramp; the clock driver swings with the supply
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vclkunit clkunit 0 pulse(0 1 50n 0.2n 0.2n 49.8n 100n)

@@ -1,5 +1,10 @@
 * Docara transfer testbench: staircase, clock, presets and the gain and power measures
 vsupply vdd 0 {vdd}
+
+* KLU ran these whole-stage decks in a half to four fifths of the sparse solver's time,
+* most where the select logic's gate netlist is in (design notes, Benches)
+.option klu
+
 vgainvalue gainvalue 0 {gain}
 .param reset_release=100n
 

@@ -545,6 +545,33 @@ Tried and left out: a 1 ns step in the overload bench cut a fifth of its
 time and moved the pending overload common mode by 0.6 mV at ff_cold; a 2 ns
 step in transfer and startup cut about 15 %.
 
+**A start-up run came within 3 minutes of signoff's 30-minute limit.** In the
+CI run of 4a04873 the startup bench at ff_cold took 1,612 s, against 722 to
+764 s at the other corners, where signoff stops a run at 1,800 s. Rerun with
+``rusage`` (three runs at once), it took 165,636 Newton iterations for 19,950 time points,
+and with ``.option klu`` the same time points in 790 s against 1,074 s. The
+decks with the select logic's gate netlist (startup, transfer, overload,
+gainchange) and the stand-in twins that share startup.inc and transfer.inc now
+run on KLU. Rerun from the CI run's decks with only that option added (seven
+at once, against eight in the CI run):
+
+============================  ============  ============  ==============================
+deck                          sparse        KLU           figures, sparse / KLU
+============================  ============  ============  ==============================
+startup, tt                   722 s         358 s         start_us 4.1 / 4.1
+transfer, tt                  318 s         195 s         gain_err_pct -0.00004 / -0.00043
+overload, ff_cold             541 s         376 s         overload_cm_mv 26.89 / 27.04
+overload, tt                  432 s         261 s         overload_cm_mv 20.48 / 20.55
+gainchange, tt                1,298 s       576 s         change_err_pct 0.00001 / 0.00006
+transfer_standin, tt gain 2   56 s          44 s          gain_err_pct -0.00021 / -0.00011
+startup_standin, sample 1     107 s         72 s          start_us 4.0 / 4.0
+============================  ============  ============  ==============================
+
+The noise bench stays on the sparse solver, because KLU gives wrong .noise
+results (as noted above in this section). The bench tests' stand-in stops at
+its operating point under KLU ("doAnalyses: out of memory", the element behind
+it not traced), so the tests run it on the sparse solver.
+
 Model
 -----
 

@@ -19,6 +19,9 @@ ROOT = Path(__file__).resolve().parents[1]
 STUB = ROOT / "tests" / "cases" / "stub_stage.inc"
 # the stand-ins take their setting from the gain pins, so the decks' logic netlist stays out
 CONTROL = (".include spice/docara_ctrl_tie.spice", ".include spice/docara_ctrl.spice")
+# ngspice's KLU stops at the stand-in's operating point ("doAnalyses: out of memory"; the
+# element behind it was not traced), so the stand-in runs on the default sparse solver
+SOLVER = (".option klu",)
 FIGURE = re.compile(r"^([a-z_0-9]+)\s+=\s+(\S+)")
 
 
@@ -34,8 +37,10 @@ def run_bench(bench, tmp_path, params=(), edit=None, fixture="benches/stage.inc"
             deck.append(f".include {stub}")
             deck.extend(params)
         elif line.strip().startswith(".include benches/"):
-            deck.append(f".include {ROOT / line.split()[1]}")
-        elif line.strip() not in dropped and line.strip() not in CONTROL:
+            # a shared part of the deck goes in through the same filter
+            deck.extend(part for part in (ROOT / line.split()[1]).read_text().splitlines()
+                        if part.strip() not in SOLVER)
+        elif line.strip() not in dropped and line.strip() not in CONTROL + SOLVER:
             deck.append(line)
     text = "\n".join(deck) + "\n"
     if edit:
