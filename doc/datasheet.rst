@@ -173,7 +173,7 @@ Performance
 -----------
 
 The figures are from the ``signoff run`` that ``.ci/run`` made on a clean
-clone of commit 4a04873, on the extracted core (docara_core from its layout,
+clone of commit 77390d7, on the extracted core (docara_core from its layout,
 extracted with capacitance) with the other blocks as netlists. The corners
 are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, slow passives), ss_cold (1.62 V,
 -40 C, slow passives) and ff_cold (1.98 V, -40 C, fast passives), and worst
@@ -196,7 +196,7 @@ figure at gains two and eight run there at tt only.
    "model against transistors, 16-level ramp", "at most 2 mV", "0.0043 mV", "0.0061 mV (ss_hot, ss_cold)", "", "", "", ""
    "SFDR on the model (stretch)", "at least 66 dB", "107.9 dB", "96.1 dB (ss_hot)", "", "", "", ""
    "input-referred noise (stretch, estimate)", "at most 150 uV", "236 uV, missed", "254 uV (ss_hot), missed", "", "", "", ""
-   "function, gain against the setting", "within ±1.0 %", "-0.00004 %", "-0.0010 % (ss_cold)", "-0.0002 %", "-0.0005 % (ss_cold)", "-0.0008 %", "-0.0008 % (tt)"
+   "function, gain against the setting", "within ±1.0 %", "-0.0004 %", "-0.0008 % (ff_cold)", "-0.0001 %", "-0.0006 % (ss_hot)", "-0.0008 %", "-0.0008 % (tt)"
    "start-up after a supply ramp", "at most 10 us", "4.1 us", "4.9 us (ss_hot)", "", "", "", ""
    "clock non-overlap", "at least 1.5 ns", "1.86 ns", "1.60 ns (ff_cold)", "", "", "", ""
    "first sample after a full-scale jump", "within ±0.1 %", "-0.022 %", "-0.031 % (ss_hot)", "-0.014 %", "-0.021 % (ss_hot)", "-0.038 %", "-0.067 % (ss_hot)"
@@ -206,9 +206,9 @@ figure at gains two and eight run there at tt only.
    "start-up, 10 mismatch samples at tt (stand-in logic)", "at most 10 us", "4.0 to 4.2 us", "", "", "", "", ""
    "supply rejection, 1 MHz, worst of 10 samples (stretch)", "at least 60 dB", "74.9 dB", "", "", "", "", ""
    "SFDR of the sampled 1.09 MHz sine (project row at ss_cold)", "at least 75 dB", "", "", "", "", "", "94.6 dB (ss_cold)"
-   "first sample after ready rises, gain change 4 to 8 and 8 to 2", "within ±0.1 %", "+0.00001 %", "", "", "", "", ""
+   "first sample after ready rises, gain change 4 to 8 and 8 to 2", "within ±0.1 %", "+0.00006 %", "", "", "", "", ""
    "second sample after a rail overload", "within ±0.1 %", "+0.0008 %", "+0.0016 % (ss_hot)", "", "", "", ""
-   "output common mode of that sample", "within ±25 mV", "+20.5 mV", "+26.9 mV (ff_cold), missed", "", "", "", ""
+   "output common mode of that sample", "within ±25 mV", "+20.6 mV", "+27.0 mV (ff_cold), missed", "", "", "", ""
    "gain error, minus and plus full scale in turn, mean ±3 sigma", "within ±1.0 %", "-0.044 %", "-0.151 to +0.021 % (ff, 85 C)", "", "", "", ""
    "time the overload reset is high with results in range", "0 ns", "0 ns", "0 ns (ff, 85 C, and every corner)", "", "", "", ""
 
@@ -217,7 +217,7 @@ stretch rows (SFDR on the model, noise). Function, start-up and clock
 non-overlap are its rows on the transistors. The other rows, and every row
 at gains two and eight, are the project's. Two rows are missed: noise (a
 stretch row, 236 uV at tt against 150 uV), and the output common mode of the
-second sample after a rail overload at ff_cold (+26.9 mV against ±25 mV),
+second sample after a rail overload at ff_cold (+27.0 mV against ±25 mV),
 which signoff/pending lists with the attempts at it. ngspice has no periodic
 noise analysis, so the noise figure is an estimate from two .noise runs with
 the phase lines held, and the sampled charge on the node-A island (error

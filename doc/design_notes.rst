@@ -570,7 +570,9 @@ startup_standin, sample 1     107 s         72 s          start_us 4.0 / 4.0
 The noise bench stays on the sparse solver, because KLU gives wrong .noise
 results (as noted above in this section). The bench tests' stand-in stops at
 its operating point under KLU ("doAnalyses: out of memory", the element behind
-it not traced), so the tests run it on the sparse solver.
+it not traced), so the tests run it on the sparse solver. The whole CI run of
+commit 77390d7 took 44 minutes; its runs took 17,925 s of ngspice time, and
+the longest, startup at ff_cold, 827 s.
 
 Model
 -----

@@ -103,7 +103,7 @@ and the result fails.
 ## Results
 
 The figures are from the `signoff run` that `.ci/run` made on a clean clone of
-commit 4a04873, on the extracted core (docara_core from its layout, with
+commit 77390d7, on the extracted core (docara_core from its layout, with
 capacitance) and the other blocks from their netlists. tt is 1.8 V and 27 C,
 worst is the worst of tt, ss_hot, ss_cold and ff_cold, and a mismatch row
 gives mean minus and plus 3 sigma over its fixed seeds (20 samples a corner
@@ -124,7 +124,7 @@ extracted stage.
 | model against transistors, 16-level ramp | at most 2 mV | 0.0043 mV | 0.0061 mV (ss_hot, ss_cold) |  |  |  |  |
 | SFDR on the model (stretch) | at least 66 dB | 107.9 dB | 96.1 dB (ss_hot) |  |  |  |  |
 | input-referred noise (stretch, estimate) | at most 150 uV | 236 uV, missed | 254 uV (ss_hot), missed |  |  |  |  |
-| function, gain against the setting | within ±1.0 % | -0.00004 % | -0.0010 % (ss_cold) | -0.0002 % | -0.0005 % (ss_cold) | -0.0008 % | -0.0008 % (tt) |
+| function, gain against the setting | within ±1.0 % | -0.0004 % | -0.0008 % (ff_cold) | -0.0001 % | -0.0006 % (ss_hot) | -0.0008 % | -0.0008 % (tt) |
 | start-up after a supply ramp | at most 10 us | 4.1 us | 4.9 us (ss_hot) |  |  |  |  |
 | clock non-overlap | at least 1.5 ns | 1.86 ns | 1.60 ns (ff_cold) |  |  |  |  |
 | first sample after a full-scale jump | within ±0.1 % | -0.022 % | -0.031 % (ss_hot) | -0.014 % | -0.021 % (ss_hot) | -0.038 % | -0.067 % (ss_hot) |
@@ -134,9 +134,9 @@ extracted stage.
 | start-up, 10 mismatch samples at tt (stand-in logic) | at most 10 us | 4.0 to 4.2 us |  |  |  |  |  |
 | supply rejection, 1 MHz, worst of 10 samples (stretch) | at least 60 dB | 74.9 dB |  |  |  |  |  |
 | SFDR of the sampled 1.09 MHz sine (project row at ss_cold) | at least 75 dB |  |  |  |  |  | 94.6 dB (ss_cold) |
-| first sample after ready rises, gain change 4 to 8 and 8 to 2 | within ±0.1 % | +0.00001 % |  |  |  |  |  |
+| first sample after ready rises, gain change 4 to 8 and 8 to 2 | within ±0.1 % | +0.00006 % |  |  |  |  |  |
 | second sample after a rail overload | within ±0.1 % | +0.0008 % | +0.0016 % (ss_hot) |  |  |  |  |
-| output common mode of that sample | within ±25 mV | +20.5 mV | +26.9 mV (ff_cold), missed |  |  |  |  |
+| output common mode of that sample | within ±25 mV | +20.6 mV | +27.0 mV (ff_cold), missed |  |  |  |  |
 | gain error, minus and plus full scale in turn, mean ±3 sigma | within ±1.0 % | -0.044 % | -0.151 to +0.021 % (ff, 85 C) |  |  |  |  |
 | time the overload reset is high with results in range | 0 ns | 0 ns | 0 ns (ff, 85 C, and every corner) |  |  |  |  |
 
@@ -148,7 +148,7 @@ reset. The gain at tt, -0.044 %, is from `signoff sim signoff/docara.toml
 alternate` on commit 9900147 (extracted core, no mismatch).
 
 That CI run ended SIGNOFF OPEN for signoff/docara.toml, with every row held
-but one: the output common mode after an overload at ff_cold (+26.9 mV
+but one: the output common mode after an overload at ff_cold (+27.0 mV
 against ±25 mV), which stands in signoff/pending with the three attempts at
 it. Noise (stretch) is missed and the sampling-phase margin at gain two and
 ss_cold (47.3 deg) is under its 55 deg design budget; both are printed and
@@ -159,7 +159,7 @@ worst slack with a 5 % derate of 76.76 ns setup and 1.058 ns hold at ss,
 drawn core passes its own configuration, signoff/docara_core.toml, with
 SIGNOFF PASS (DRC clean in the kit's KLayout deck and in Magic, LVS matched,
 the differential phase margin 71.3 deg at worst, ss_cold). The whole CI run
-took 62 minutes on 8 cores. doc/layout.rst describes the drawing, and the
+took 44 minutes on 8 cores. doc/layout.rst describes the drawing, and the
 design notes give the figures of each design step.
 
 ## The model
