@@ -9,7 +9,7 @@ MODEL_BENCHES := docara_tb docara_reset_tb
 
 PYTHON_EXE ?= python3
 
-.PHONY: typical blocks gains sine sweep test bench-tests model-test signoff caps gds layout-png signoff-core plots \
+.PHONY: typical blocks gains sine sweep test bench-tests model-test signoff caps gds layout-check layout-png signoff-core plots \
 	logic flow ctrl-spice ctrl
 
 # the whole stage at tt with the extracted core, no mismatch
@@ -50,7 +50,7 @@ blocks:
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
 	done; done
 
-test: bench-tests signoff
+test: bench-tests layout-check signoff
 
 bench-tests:
 	python3 -m pytest -q tests
@@ -73,6 +73,11 @@ caps:
 # the drawn core, written to build/gds (never committed)
 gds:
 	$(PYTHON_EXE) layout/docara_core.py
+
+# licon.15, npc 0.1 um around every poly contact: the kit's KLayout deck has no such rule, and Magic
+# ignores the drawn npc and makes its own, so signoff's DRC does not check it on this layout
+layout-check: gds
+	$(PYTHON_EXE) layout/npc_check.py build/gds/docara_core.gds
 
 # DRC, LVS, extraction and the phase-margin row of the drawn core
 signoff-core: gds

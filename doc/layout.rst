@@ -201,6 +201,17 @@ and are simulated from their schematics. The whole run takes about 45 s::
     signoff run signoff/docara_core.toml
     signoff extract signoff/docara_core.toml docara_core   # about 3 s, while drawing
 
+The kit's rule licon.15 asks for npc around every poly contact with 0.1 um
+to spare. The kit's KLayout deck has no such rule, and Magic ignores npc on
+input and makes its own, so neither DRC of the configuration checks the drawn
+npc. ``layout/npc_check.py`` does: ``make layout-check`` (part of ``make
+test``) draws the core and fails on any poly contact (a licon over poly, off
+diffusion and tap) that npc encloses by less than 0.1 um. Each gate strap's
+npc band runs 0.185 um (half a cut and 0.1 um) beyond its end cuts, and each
+resistor head's band the same around its column of cuts.
+``tests/test_npc_check.py`` tries the script on small layouts drawn in the
+test with known answers.
+
 The planted fault ``tests/faults/core_layout.patch`` types the pair's second
 row as BABB, so that one unit of xinp is drawn as xinn, and LVS must catch it.
 

@@ -338,7 +338,8 @@ def draw_strip(cv, x0, y0, segments, shield):
         cv.rect("met1", stub - 0.13, top + 0.40, stub + 0.13, max(ys) + 0.2)
         for y in ys:
             via1(cv, stub, y)
-    cv.rect("npc", min(cut_x) - 0.1, top + 0.36, max(cut_x) + 0.1, top + 0.73)
+    # npc encloses every poly cut by 0.1 um (licon.15): half a cut, 0.085, plus 0.1 beyond the end cuts
+    cv.rect("npc", min(cut_x) - 0.185, top + 0.36, max(cut_x) + 0.185, top + 0.73)
 
     # lanes
     lanes = []
@@ -509,7 +510,8 @@ class Pair(Group):
             xc = (middle.left + middle.right) / 2
             cv.rect("met1", xc - 0.07, y0 - 0.69, xc + 0.07, strap.top - 0.04)
         for y0, xs in bands.items():
-            cv.rect("npc", min(xs) - 0.1, y0 - 0.73, max(xs) + 0.1, y0 - 0.36)
+            # npc 0.1 um beyond the end cuts (licon.15)
+            cv.rect("npc", min(xs) - 0.185, y0 - 0.73, max(xs) + 0.185, y0 - 0.36)
         return cell, box, lanes
 
 

@@ -195,7 +195,9 @@ From the project root:
   benches at tt (it installs matplotlib with pip if it is missing), and
   `make layout-png` the picture of the layout.
 - `make test` runs the tests as CI does: the bench-measurement, logic, flow
-  and model tests under tests/, then draws the core and runs `signoff run` on
+  and model tests under tests/, then draws the core, checks the kit's rule
+  licon.15 on it (`make layout-check`: npc 0.1 um around every poly contact,
+  which signoff's DRC does not check on this layout), and runs `signoff run` on
   every configuration in signoff/ (signoff/docara.toml for the stage,
   signoff/docara_core.toml for the drawn core).
 
@@ -216,7 +218,7 @@ off. signoff/pending lists each open item with its reason.
 | rtl/ | the select logic in SystemVerilog, its self-checking testbench, its reset test and the script that writes its gate netlist |
 | flow/ | the script, configuration and constraints that take the select logic through the stock OpenROAD flow |
 | model/ | the real-number SystemVerilog model (docara.sv), its driver for the model bench, its self-checking testbench and its reset test |
-| tests/ | tests of the bench measurements against ideal stand-ins with known answers (tests/cases/), of the model bench's measurement code and of the model, and the planted faults (tests/faults/) |
+| tests/ | tests of the bench measurements against ideal stand-ins with known answers (tests/cases/), of the model bench's measurement code, of the model and of the licon.15 check, and the planted faults (tests/faults/) |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| layout/ | the klayout.db script that draws docara_core, and the script of its picture |
+| layout/ | the klayout.db script that draws docara_core, the check of the kit's rule licon.15 on it (npc_check.py), and the script of its picture |
 | doc/ | datasheet with its plots and their script, error budget, design review, design notes and the layout of docara_core |
