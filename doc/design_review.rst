@@ -551,7 +551,7 @@ takes is marked so.
        the gate netlist only where the logic acts, with stand-in twins of
        transfer and startup elsewhere (design notes, Gain settings and the
        input switch).
-     - CI wall time 44 minutes on 8 cores for the CI run of 77390d7, of which the spec check of signoff/docara.toml took 2387 s, against the 30 minutes aimed at (100 minutes for 22ba73a and 62 for 4a04873; design notes, Benches). By that run's folders' time stamps, with eight runs at once, the accuracy bench's 142 runs took 8,953 s of 17,925 s of ngspice time, startup 1,944 s, transfer 1,388 s and overload 1,309 s; the longest run, startup at ff_cold, took 827 s against signoff's 1,800 s.
+     - CI wall time 44 minutes on 8 cores for the CI run of 77390d7, of which the spec check of signoff/docara.toml took 2387 s, against the 30 minutes aimed at (100 minutes for 22ba73a and 62 for 4a04873; design notes, Benches). By that run's folders' time stamps, with eight runs at once, the accuracy bench's 142 runs took 8,953 s of 17,925 s of ngspice time, startup 1,944 s, transfer 1,388 s and overload 1,309 s; the longest run, startup at ff_cold, took 827 s against signoff's 1,800 s. The CI run of 6ec872a, with the same decks and extracted netlist, took 54 minutes (spec check 2928 s, ngspice time 22,276 s, accuracy 11,001 s, every bench about a quarter slower than in that of 77390d7); its longest run, startup at ff_cold, took 1,039 s.
      - open: CI over 30 minutes
    * - G4
      - A flip-flop's clock-to-output puts the change inside the 1.5 ns that

@@ -218,8 +218,9 @@ row as BABB, so that one unit of xinp is drawn as xinn, and LVS must catch it.
 Results
 -------
 
-DRC finds no violation in either deck, and LVS matches 87 devices, 46 nets
-and 21 ports. The loop bench on the extracted core, with the network's C1
+DRC finds no violation in either deck, ``layout/npc_check.py`` finds no
+licon.15 violation among 638 poly contacts (CI run of 6ec872a), and LVS
+matches 87 devices, 46 nets and 21 ports. The loop bench on the extracted core, with the network's C1
 units for each gain hung on node A and the compensation select at its level,
 gives the figures below. They come from commit 23f62bd with::
 

@@ -158,8 +158,11 @@ worst slack with a 5 % derate of 76.76 ns setup and 1.058 ns hold at ss,
 100 C, 1.60 V and 78.63 ns setup and 0.167 ns hold at ff, -40 C, 1.95 V. The
 drawn core passes its own configuration, signoff/docara_core.toml, with
 SIGNOFF PASS (DRC clean in the kit's KLayout deck and in Magic, LVS matched,
-the differential phase margin 71.3 deg at worst, ss_cold). The whole CI run
-took 44 minutes on 8 cores. doc/layout.rst describes the drawing, and the
+the differential phase margin 71.3 deg at worst, ss_cold), and
+layout/npc_check.py finds no licon.15 violation among its 638 poly contacts
+(CI run of 6ec872a). The whole CI run of 6ec872a took 54 minutes on 8 cores;
+that of 77390d7, with the same decks and extracted netlist, took 44.
+doc/layout.rst describes the drawing, and the
 design notes give the figures of each design step.
 
 ## The model
