@@ -207,8 +207,8 @@ input and makes its own, so neither DRC of the configuration checks the drawn
 npc. ``layout/npc_check.py`` does: ``make layout-check`` (part of ``make
 test``) draws the core and fails on any poly contact (a licon over poly, off
 diffusion and tap) that npc encloses by less than 0.1 um. Each gate strap's
-npc band runs 0.185 um (half a cut and 0.1 um) beyond its end cuts, and each
-resistor head's band the same around its column of cuts.
+npc band runs 0.185 um (half a cut and 0.1 um) beyond the centres of its end
+cuts, and each resistor head's band the same around its column of cuts.
 ``tests/test_npc_check.py`` tries the script on small layouts drawn in the
 test with known answers.
 
