@@ -12,6 +12,8 @@ import sys
 import klayout.db as db
 
 ENCLOSURE_UM = 0.1
+# the kit's layer numbers, typed here rather than taken from the drawing script's table,
+# so that a wrong number there is not also a wrong number in the check
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20)}
 
 
