@@ -205,6 +205,16 @@ the 0.4 um vss shield tracks as well, where they reached the neighbouring
 tracks, and LVS saw outp and outn shorted to vss. Each square now takes the
 height of its own track.
 
+**Npc short of the end poly contacts.** Rule licon.15 wants npc 0.1 um past
+the edges of every poly contact. A gate strap's npc band measured 0.1 um from
+the end cuts' centres reaches only 0.015 um past their edges, and the drawn
+core had 52 such contacts, which signoff's DRC passed: the kit's KLayout deck
+has no licon.15, and Magic ignores the drawn npc and makes its own. The bands
+now run 0.185 um past the end cuts' centres, and ``layout/npc_check.py``
+(``make layout-check``) checks the rule on every poly contact of the drawing:
+none of 638 is short (CI run of 6ec872a). The extraction is the same as
+before.
+
 **The reference started on its second solution at ss_cold.** With the new
 extracted core the accuracy bench at ss_cold read an output common mode of
 -341 mV. Its first operating point is right (vcm at 0.897 V), but the
